@@ -1,0 +1,50 @@
+# Gunbiq build, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(abspath build/xschem_home)
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CONFIG := signoff/gunbiq.toml
+PYTHON ?= python3
+
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: all netlist sim main test signoff pending clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Netlist each xschem leaf as a subcircuit. xschem wants its own folder under HOME,
+# and the undo buffer is kept in memory so that parallel runs do not collide.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath build/netlist) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# One bench at one corner
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Whole macro at typical, five responses
+main: netlist
+	signoff sim $(CONFIG) function --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Production trim on the transistor macro"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from trim.macro import production_trim, signoff_macro  # noqa: E402
+
+READ_SUPPLIES = (3.0, 3.3, 3.6)
+
+
+def main():
+    macro = signoff_macro()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    # Record the untrimmed part
+    macro.set(vsup=3.3, temp=temp)
+    print(f"f0_untrimmed_khz = {macro.f0(15, 15) / 1e3:.3f}")
+
+    # Trim at 3.3 V and hold the codes
+    fcode, qcode = production_trim(macro)
+    print(f"fcode = {fcode}")
+    print(f"qcode = {qcode}")
+
+    # Read f0 and Q over the rail with the codes held
+    for supply in READ_SUPPLIES:
+        macro.set(vsup=supply, temp=temp)
+        print(f"supply {supply} V")
+        f0 = macro.f0(fcode, qcode)
+        print(f"f0_khz = {f0 / 1e3:.3f}")
+        print(f"q = {macro.bandpass(fcode, qcode)[0]:.4f}")
+
+    # Record how orthogonal the two trims are at 3.3 V
+    macro.set(vsup=3.3, temp=temp)
+    f0_ends = [macro.f0(fcode, code) for code in (0, 31)]
+    bw_ends = [macro.bandpass(code, qcode)[1] for code in (0, 31)]
+    f0_mid = macro.f0(fcode, qcode)
+    bw_mid = macro.bandpass(fcode, qcode)[1]
+    print(f"f0_move_over_q_pct = {100 * (max(f0_ends) - min(f0_ends)) / f0_mid:.3f}")
+    print(f"bw_move_over_f_pct = {100 * (max(bw_ends) - min(bw_ends)) / bw_mid:.3f}")
+    print(f"sweeps = {macro.sweeps}")
+
+
+if __name__ == "__main__":
+    main()

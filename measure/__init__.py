@@ -1,0 +1,1 @@
+"""Gunbiq measurements shared by the benches, the production trim and the model."""

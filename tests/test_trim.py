@@ -1,0 +1,97 @@
+"""Tests of the production trim on synthetic parts with known codes."""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure.response import MeasureError, bandpass_q, fit_lowpass, ideal
+from trim.search import TrimError, trim_f0, trim_q
+
+FREQ = np.logspace(4, np.log10(2e7), 300)
+
+
+def resistance(code):
+    return 0.75 + 0.5 * code / 31
+
+
+def part_f0(spread):
+    """An untrimmed part: RC at spread times nominal, R2 and R3 trimmed together."""
+    return lambda code: 1e6 / (spread * resistance(code))
+
+
+@pytest.mark.parametrize("spread", [0.83, 0.95, 1.0, 1.1, 1.21])
+def test_f0_code_is_the_nearest(spread):
+    print(f"RC spread {spread}")
+    code, f0, _ = trim_f0(part_f0(spread))
+    expected = min(range(32), key=lambda c: abs(math.log(part_f0(spread)(c) / 1e6)))
+    assert code == expected
+    assert abs(f0 / 1e6 - 1) < 0.012
+
+
+def test_f0_trim_from_swept_responses():
+    print("trim through the low-pass fit of synthetic sweeps with a 30 MHz pole")
+    law = part_f0(1.07)
+
+    def measure(code):
+        h = ideal("lp", FREQ, law(code), 2.0) / (1 + 1j * FREQ / 30e6)
+        return fit_lowpass(FREQ, h)[0]
+
+    code, f0, _ = trim_f0(measure)
+    assert code == min(range(32), key=lambda c: abs(math.log(law(c) / 1e6)))
+
+
+def test_q_code_from_bandpass_width():
+    print("Q trim: R1 code law with Q at 2.3 at code 15 before trim")
+
+    def measure(code):
+        q = 2.3 * resistance(code) / resistance(15)
+        return bandpass_q(FREQ, ideal("bp", FREQ, 1e6, q))[0]
+
+    code, q, _ = trim_q(measure)
+    assert code == min(range(32), key=lambda c: abs(math.log(2.3 * resistance(c) / resistance(15) / 2.0)))
+    assert q == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("spread", [0.6, 1.6])
+def test_f0_out_of_range_fails(spread):
+    print(f"RC spread {spread} lies beyond the bank")
+    with pytest.raises(TrimError):
+        trim_f0(part_f0(spread))
+
+
+def reversed_bits(code):
+    return int(f"{code:05b}"[::-1], 2)
+
+
+@pytest.mark.parametrize("spread", [0.9, 1.0, 1.1])
+def test_swapped_code_order_fails(spread):
+    print(f"bank wired with its bits in reverse order, spread {spread}")
+    law = part_f0(spread)
+    with pytest.raises(TrimError):
+        trim_f0(lambda code: law(reversed_bits(code)))
+
+
+def test_inverted_code_law_fails():
+    print("a bank whose resistance falls as the code rises")
+    law = part_f0(1.0)
+    with pytest.raises(TrimError):
+        trim_f0(lambda code: law(31 - code))
+
+
+def test_garbled_sweep_fails():
+    print("a sweep with a NaN must stop the trim")
+
+    def measure(code):
+        h = ideal("lp", FREQ, part_f0(1.0)(code), 2.0)
+        h[40] = np.nan
+        return fit_lowpass(FREQ, h)[0]
+
+    with pytest.raises(MeasureError):
+        trim_f0(measure)
+
+
+def test_non_finite_figure_fails():
+    print("a measurement that returns NaN")
+    with pytest.raises(TrimError):
+        trim_f0(lambda code: float("nan"))

@@ -1,0 +1,91 @@
+"""The transistor macro as a trim target, driven through one ngspice process."""
+
+import os
+from pathlib import Path
+
+from measure.response import bandpass_q, fit_lowpass
+
+from .engine import Ngspice
+from .search import trim_f0, trim_q
+
+ROOT = Path(__file__).resolve().parents[1]
+MODE_PINS = {
+    "lp": dict(sel1=0, sel2=0, sel3=1, neg2=0),
+    "hp": dict(sel1=1, sel2=0, sel3=0, neg2=0),
+    "bp": dict(sel1=0, sel2=1, sel3=0, neg2=0),
+    "bs": dict(sel1=1, sel2=0, sel3=1, neg2=0),
+    "ap": dict(sel1=1, sel2=1, sel3=1, neg2=1),
+}
+TRIM_SUPPLY = 3.3
+TRIM_TEMP = 27.0
+
+
+def write_deck(run_dir, header, netlist, title="Gunbiq macro"):
+    """Deck of the macro with the harness: the netlist stays the same for the whole search."""
+    deck = Path(run_dir) / "macro.sp"
+    deck.write_text(
+        f"{title}\n"
+        f".include {header}\n"
+        f".include {netlist}\n"
+        f".include {ROOT / 'cells' / 'gunbiq.spice'}\n"
+        f".include {ROOT / 'benches' / 'harness.spice'}\n"
+        "xdut vin vcm vout sel1 sel2 sel3 neg2 f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 vdda 0 gunbiq\n"
+        "cload vout 0 5p\n"
+        ".end\n"
+    )
+    return deck
+
+
+class Macro:
+    """Codes, mode, supply and temperature of one loaded macro; each sweep returns a figure."""
+
+    def __init__(self, run_dir, header, netlist):
+        run_dir = Path(run_dir)
+        self.sim = Ngspice(run_dir / "ngspice.log")
+        self.sim.command(f"setcs sourcepath = ( {ROOT} )")
+        self.sim.load(write_deck(run_dir, header, netlist))
+        self.temp = None
+        self.state = {}
+        self.sweeps = 0
+
+    def set(self, temp=None, **params):
+        """Alter parameters (reset only when one changed), then hold the temperature."""
+        changed = {k: v for k, v in params.items() if self.state.get(k) != v}
+        if changed:
+            for key, value in changed.items():
+                self.sim.command(f"alterparam {key}={value}")
+            self.sim.command("reset")
+            self.state.update(changed)
+            # reset restores the deck's temperature, so set ours again
+            if self.temp is not None:
+                self.sim.command(f"option temp={self.temp}")
+        if temp is not None and temp != self.temp:
+            self.temp = temp
+            self.sim.command(f"option temp={temp}")
+
+    def sweep(self, mode, fcode, qcode):
+        self.set(fcode=fcode, qcode=qcode, **MODE_PINS[mode])
+        self.sweeps += 1
+        return self.sim.ac("v(vout)", 1e4, 20e6, 50)
+
+    def f0(self, fcode, qcode):
+        return fit_lowpass(*self.sweep("lp", fcode, qcode))[0]
+
+    def bandpass(self, fcode, qcode):
+        """Band-pass Q and bandwidth in Hz."""
+        q, f_lo, f_hi = bandpass_q(*self.sweep("bp", fcode, qcode))
+        return q, f_hi - f_lo
+
+
+def production_trim(macro, f_target=1.0e6, q_target=2.0):
+    """Trim at 3.3 V and 27 C: the f0 code first at mid Q code, then the Q code."""
+    macro.set(vsup=TRIM_SUPPLY, temp=TRIM_TEMP)
+    fcode, f0, _ = trim_f0(lambda code: macro.f0(code, 15), f_target)
+    qcode, q, _ = trim_q(lambda code: macro.bandpass(fcode, code)[0], q_target)
+    return fcode, qcode
+
+
+def signoff_macro():
+    """The macro of the current sign-off run, from its environment."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    return Macro(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
