@@ -1,6 +1,7 @@
 Gunbiq distortion of full-scale tones
 .include cells/gunbiq.spice
 .include benches/harness.spice
+.include benches/nodeset.spice
 
 xdut vin vcm vout sel1 sel2 sel3 neg2 f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 vdda 0 gunbiq
 cload vout 0 5p

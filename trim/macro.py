@@ -29,6 +29,7 @@ def write_deck(run_dir, header, netlist, title="Gunbiq macro"):
         f".include {netlist}\n"
         f".include {ROOT / 'cells' / 'gunbiq.spice'}\n"
         f".include {ROOT / 'benches' / 'harness.spice'}\n"
+        f".include {ROOT / 'benches' / 'nodeset.spice'}\n"
         "xdut vin vcm vout sel1 sel2 sel3 neg2 f0 f1 f2 f3 f4 q0 q1 q2 q3 q4 vdda 0 gunbiq\n"
         "cload vout 0 5p\n"
         ".end\n"
