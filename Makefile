@@ -14,11 +14,15 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist sim main test signoff pending clean
+.PHONY: all netlist schematics sim main test check signoff pending clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# The xschem leaves are written by cells/schgen.py from the hand-written cells/src/*.cir
+schematics:
+	$(PYTHON) cells/schgen.py
 
 # Netlist each xschem leaf as a subcircuit. xschem wants its own folder under HOME,
 # and the undo buffer is kept in memory so that parallel runs do not collide.
@@ -37,11 +41,14 @@ sim: netlist
 main: netlist
 	signoff sim $(CONFIG) function --corner tt
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# Everything that CI runs
+check: netlist test signoff
 
 pending:
 	@cat signoff/pending
