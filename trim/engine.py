@@ -54,6 +54,7 @@ class Ngspice:
         self.log_path = Path(log_path)
         self.log = open(self.log_path, "a", encoding="utf-8")
         self.errors = []
+        self.singular = []
         if self._started:
             return
         self.lib = ctypes.CDLL(_find_library())
@@ -77,13 +78,18 @@ class Ngspice:
 
     def _on_char(self, text, _ident, _user):
         line = text.decode(errors="replace")
-        if line.startswith("stdout "):
+        to_stderr = line.startswith("stderr ")
+        if line.startswith("stdout ") or to_stderr:
             line = line[7:]
-        elif line.startswith("stderr "):
-            line = line[7:]
-            lowered = line.lower()
-            if "error" in lowered or "fatal" in lowered or "singular" in lowered or "too small" in lowered:
-                self.errors.append(line)
+        lowered = line.lower()
+        if to_stderr and any(word in lowered for word in ("error", "fatal", "too small", "aborted")):
+            self.errors.append(line)
+        elif "singular matrix" in lowered:
+            # The operating point hit a singular matrix; it counts as an error
+            # unless gmin or source stepping then completes within the same command.
+            self.singular.append(line)
+        elif "stepping completed" in lowered:
+            self.singular.clear()
         self.log.write(line + "\n")
         return 0
 
@@ -95,8 +101,11 @@ class Ngspice:
         self.log.write(f"> {text}\n")
         self.log.flush()
         before = len(self.errors)
+        self.singular.clear()
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise SimulationError(f"ngspice refused: {text}")
+        self.errors.extend(self.singular)
+        self.singular.clear()
         if len(self.errors) > before:
             raise SimulationError(f"ngspice error after '{text}': {self.errors[-1]}")
 
