@@ -14,7 +14,7 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist schematics sim main test check signoff pending clean
+.PHONY: all netlist schematics sim main trim-sweep test check signoff pending clean
 
 all: netlist
 
@@ -39,7 +39,12 @@ sim: netlist
 
 # Whole macro at typical, five responses
 main: netlist
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --out build/main
+	$(PYTHON) benches/responses.py build/main/spec/function/tt
+
+# Untrimmed f0 spread and the codes each die needs, at every corner and mismatch sample
+trim-sweep: netlist
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out build/trim-sweep
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

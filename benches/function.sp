@@ -32,12 +32,12 @@ reset
 ac dec 50 1k 20meg
 wrdata function_bp.txt v(vout)
 
-* band-stop (SEL1 and SEL3)
+* band-stop (SEL1 and SEL3), finer so that the notch is sampled at any corner
 alterparam sel1=1
 alterparam sel2=0
 alterparam sel3=1
 reset
-ac dec 50 1k 20meg
+ac dec 200 1k 20meg
 wrdata function_bs.txt v(vout)
 
 * all-pass (every pin)
