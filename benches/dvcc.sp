@@ -20,9 +20,12 @@ iinj 0 xl dc 0 ac 0
 * hold Z at AGND through a current sense, since the 10 pF of the macro would only sit across it
 vz z agnd dc 0 ac 0
 
+* copy the Z current into a voltage for the noise analysis (1 V per A)
+hzn zn 0 vz 1
+
 .control
 set num_threads=1
-save x xl vix#branch vz#branch vdd#branch inoise_spectrum onoise_spectrum
+save x xl zn vix#branch vz#branch vdd#branch inoise_spectrum onoise_spectrum onoise_total
 
 * take the supply current from the operating point
 op
@@ -113,5 +116,18 @@ alter @vdd[acmag] = 0
 noise v(x) vy1 lin 1 100k 100k
 let vn_nv = inoise_spectrum * 1e9
 print vn_nv
+
+* take the Z current noise, white and flicker, as the macro sees it
+* X carries every X-stage device's noise current to Z through node a, and R2 then turns Z's
+* current into the filter's noise, so the figure that counts is the Z current, not vn_nv.
+noise v(zn) vy1 lin 1 1k 1k
+let inz_1k_pa = onoise_spectrum * 1e12
+print inz_1k_pa
+noise v(zn) vy1 lin 1 100k 100k
+let inz_100k_pa = onoise_spectrum * 1e12
+print inz_100k_pa
+noise v(zn) vy1 dec 20 1k 1meg
+let inz_na = onoise_total * 1e9
+print inz_na
 .endc
 .end
