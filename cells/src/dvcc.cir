@@ -34,7 +34,7 @@ XML2 na b VSSA VSSA sg13_hv_nmos w=13u l=2u ng=1 m=1 ; mirror output, equal to X
 XML2C a vcn na VSSA sg13_hv_nmos w=13u l=0.45u ng=1 m=1 ; cascode of the high-gain node a
 
 ** compensation
-XCC X cm cap_cmim w=4.08u l=4.08u m=1 ; 25 fF Miller cap, small because it loads X and sets the gamma pole
+XCC X cm cap_cmim w=8.16u l=8.16u m=1 ; 100 fF Miller cap, splits the node-a and X poles for 0.1% follower overshoot
 XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the zero past the X pole
 
 ** X stage

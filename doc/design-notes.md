@@ -24,3 +24,11 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   so that you can see this term directly.
 - Note that the X stage has no headroom to spare at X = 0.51 V. The driver and its cascode
   keep about 25 mV above VDSAT each, so check them at 3.0 V before you make XRNX longer.
+- With the degenerated driver and the wider input pairs, the X follower overshot by 50% on a
+  20 mV step (step bench, tt, schematic). The degeneration lowers the driver's
+  transconductance, so the 25 fF Miller capacitor no longer split the node-a and X poles.
+  The Miller capacitor is now 100 fF with the same 20 kohm zero resistor. The overshoot is
+  0.06% at tt, 0% at ss_cold and 2.7% at ff_hot (a 0.5 us step run of the step bench's
+  DVCC+ follower, schematic). The alpha and beta poles stay near 200 MHz at ss_cold, while
+  gamma's phase lead grows to an equivalent -56 MHz, because the Miller current leaves X
+  without reaching Z. The lead and the alpha and beta lags nearly cancel in the filter loop.
