@@ -42,11 +42,23 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   part of the R1 bank went from 86 to 92 units, which moves every corner down by three
   codes.
 
-## Conveyor
+## DVCC+ cell
 
-- The plan asks for each conveyor pole at 150 MHz or more at ss_cold. gamma (IZ over IX)
-  does not roll off there: its magnitude rises, and leaves its low-frequency value by
-  3 dB near 99 MHz at ss_cold (dvcc bench, schematic). Its phase at 1 MHz is a lead,
-  equal to a pole at -143 MHz. A lead in the filter loop lowers Q a little rather than
-  raising it, and the Q bank centring takes it up. The rise is recorded at every corner
-  and left as it is in this first cut.
+- The macro output noise was 399 uVrms against 200 (noise bench, tt, schematic). Nearly all of it
+  was the 1/f noise current of the X-stage driver and its Z copy (XMNX, XMNZ), then of their PMOS
+  sources. The X loop holds IX, so node a moves to cancel each X-stage device's noise and
+  carries it into the Z copy, where R2 turns it into filter noise. The input-referred noise at
+  100 kHz hid this. The drivers and the PMOS sources are now degenerated with rppd, the X stage
+  runs at 40 uA, and the spare current goes to 16 uA tails. The noise bench now reads
+  158.7 uVrms (tt, schematic). The dvcc testbench prints the Z current noise (inz_1k_pa, inz_na)
+  so that you can see this term directly.
+- Note that the X stage has no headroom to spare at X = 0.51 V. The driver and its cascode
+  keep about 25 mV above VDSAT each, so check them at 3.0 V before you make XRNX longer.
+- With the degenerated driver and the wider input pairs, the X follower overshot by 50% on a
+  20 mV step (step bench, tt, schematic). The degeneration lowers the driver's
+  transconductance, so the 25 fF Miller capacitor no longer split the node-a and X poles.
+  The Miller capacitor is now 100 fF with the same 20 kohm zero resistor. The overshoot is
+  0.06% at tt, 0% at ss_cold and 2.7% at ff_hot (a 0.5 us step run of the step bench's
+  DVCC+ follower, schematic). The alpha and beta poles stay near 200 MHz at ss_cold, while
+  gamma's phase lead grows to an equivalent -56 MHz, because the Miller current leaves X
+  without reaching Z. The lead and the alpha and beta lags nearly cancel in the filter loop.
