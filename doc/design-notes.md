@@ -33,6 +33,13 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   extreme code. ngspice printed the warning on its first Newton step after a reset and
   then converged by gmin stepping. The simulator wrapper now counts a singular matrix as
   an error only when no gmin or source stepping completes within the same command.
+- With the low-noise conveyor, the operating point of one mismatch sample (tt, sample 10)
+  failed outright: gmin stepping and source stepping both failed after a singular matrix
+  at a node inside an rppd string, and ngspice fell back to a transient operating point.
+  Every simulation now runs with rshunt=1e12, a 1 Tohm shunt from each node to ground.
+  The same sample then converges by gmin stepping in 3 s. The shunt is over 10^5 times the
+  highest impedance in the macro (rZ, 8 Mohm). The function bench at tt gave the same f0
+  (987.54 kHz) and a worst shape error of 0.6474 dB against 0.6473 dB without it.
 - The band-stop notch check failed to run at ss_cold, with fewer than 3 points within 5%
   of f0. The sweep had 50 points a decade, which is two points in that window when f0
   falls between them. The band-stop sweep now has 200 points a decade.
