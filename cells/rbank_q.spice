@@ -47,14 +47,15 @@ XSEG2 tap2 tap3 VSSA rbank_q_r8
 XSEG3 tap3 tap4 VSSA rbank_q_r16
 XSEG4 tap4 tap5 VSSA rbank_q_r32
 
-* fixed part, 92 units
-* Sized so that the typical die trims to code 15: the macro's own Q at codes 15/15
-* came out 5% low with 86 units, and the fast corner ran out of code.
+* fixed part, 90 units
+* Sized so that ss_cold and ff_hot keep the same spare codes at the ends, about
+* two each, with the typical die at code 14. The conveyors' phase moves the macro's
+* Q away from the ideal ratio of R1 to R2, so this follows simulation, not arithmetic.
 XFIX0 tap5 fix1 VSSA rbank_q_r32
 XFIX1 fix1 fix2 VSSA rbank_q_r32
 XFIX2 fix2 fix3 VSSA rbank_q_r16
 XFIX3 fix3 fix4 VSSA rbank_q_r8
-XFIX4 fix4 T VSSA rbank_q_r4
+XFIX4 fix4 T VSSA rbank_q_r2
 
 * bypass switches, on while the bit is low, 5 um NMOS fingers
 * 25 ohm for the 540 ohm LSB, halved per bit

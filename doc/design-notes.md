@@ -47,7 +47,9 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   typical die trimmed to Q code 18 rather than 15, because the conveyors and the bank
   parasitics leave the macro's Q about 5% below the ideal ratio of R1 to R2. The fixed
   part of the R1 bank went from 86 to 92 units, which moves every corner down by three
-  codes.
+  codes. With the low-noise conveyor the codes moved again (tt 13, ss_cold 2, ff_hot 28,
+  trim bench, schematic), and the fixed part is now 90 units, which leaves about two
+  spare codes at each end.
 
 ## DVCC+ cell
 
