@@ -14,7 +14,7 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist schematics sim main trim-sweep test check signoff pending clean
+.PHONY: all netlist schematics sim main blocks trim-sweep test check signoff pending clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ sim: netlist
 main: netlist
 	signoff sim $(CONFIG) function --corner tt --out build/main
 	$(PYTHON) benches/responses.py build/main/spec/function/tt
+
+# Recorded block benches at every corner (no row judges them)
+blocks: netlist
+	signoff sim $(CONFIG) dvcc rbank agnd ctl --corner tt,ss_cold,ff_hot --out build/blocks
 
 # Untrimmed f0 spread and the codes each die needs, at every corner and mismatch sample
 trim-sweep: netlist

@@ -1,0 +1,154 @@
+Gunbiq design review
+====================
+
+The plan of Gunbiq went through two reviews before the circuits were built, both
+by reading the plan and the specification, with no simulation. The table below is
+the project's record of each case found: how severe it is, what the design does
+about it, and the test or sign-off row that covers it. Results come from the runs
+named in the last column, on the schematic with estimated wire loads.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, with its result
+   * - DR1
+     - serious
+     - The conveyor poles of alpha1, gamma1, beta2 and gamma2 lie in the filter
+       loop and raise Q. With 30 MHz poles Q reaches 2.7 and the all-pass check at
+       f0 fails.
+     - The DVCC+ pairs are degenerated and kept fast. The dvcc bench converts the
+       phase of each gain at 1 MHz into an equivalent pole. The Q bank is centred on
+       the simulated Q at typical.
+     - dvcc bench (make blocks): the alpha and beta -3 dB points are 199 and
+       195 MHz at ss_cold. gamma does not roll off but rises by 3 dB near 42 MHz,
+       with a phase lead, so its budget of 150 MHz is not met as written. The phase
+       at 1 MHz gives a sum of f0/fp of -0.004 at ss_cold, inside 0.03. The rows
+       hold (make check): function 0.53 dB, q_trimmed 2.00 to 2.02.
+   * - DR2
+     - serious
+     - f0 read as the low-pass -90 degree point sits up to 4% below the pole when
+       the conveyors and the buffer add phase.
+     - f0 is the pole frequency of a least-squares fit of the low-pass magnitude
+       over 0.3 to 3 f0. Band-pass Q is taken from the -3 dB edges.
+     - tests/test_response.py, including a response with an extra 30 MHz pole and
+       a buffer lag (f0 within 0.1%). Rows f0_trimmed (1000.7 to 1008.7 kHz) and
+       q_trimmed, make check.
+   * - DR3
+     - serious
+     - Scoring the all-pass as (1 - H)/2 at 2 f0 turns the buffer lag into a
+       1.2 to 1.6 dB error, so an ideal filter would fail.
+     - The all-pass is scored as abs(H) against 0 dB at 0.2, 0.5, 2 and 5 f0, with
+       an inversion guard abs((1 - H)/2) at f0 only.
+     - function bench and tests/test_response.py. The planted fault
+       tests/cases/neg2_inverted.patch swaps the NEG2 buffer's outputs and fails
+       function_tt with 30.1 dB (faults check, make check).
+   * - DR4
+     - serious
+     - AGND carries twice the sum of both X currents, 80 to 95 uA for a full-scale
+       tone at f0, which a class-A buffer of 60 uA cannot deliver. The 100 kHz THD
+       row never sees it.
+     - Class-AB AGND buffer with a quiescent current under 150 uA. The thd bench
+       also plays a 400 mVpp tone at f0 in LP and HP and records thd_f0_db and
+       agnd_dev_mv.
+     - agnd bench (make blocks): output impedance at most 29.9 ohm to 2 MHz. Its
+       quiescent current is 146 uA at tt but 216 uA at ff_hot, over the 150 uA
+       budget. thd bench (make check): thd_f0_db -50.9 dB at worst (ff_hot, HP),
+       AGND moves by at most 0.97 mV. The crossings run is not built yet and stands
+       in signoff/pending.
+   * - DR5
+     - serious
+     - Trim switches at the AGND end conduct through the NMOS only. Equal 200 ohm
+       switches give a 4.2% step at the 15 to 16 carry, where the typical die sits.
+     - Every switch is sized to at most 0.1 of its segment, and VCM is 1.0 V for
+       more NMOS drive. The R1 string keeps every switch at its low end.
+     - rbank bench (make blocks): steps of 1.30 to 2.18% and a switch share of at
+       most 0.051 at every corner. Rows f0_trimmed and f0_trimmed_mc (989.4 to
+       1010 kHz over mismatch), make check.
+   * - DR6
+     - moderate
+     - X1 and N2 swing 0.45 to 0.49 V about AGND, and each pair sees 0.46 V
+       differential. A plain pair has too little input range at ss_cold.
+     - VCM is 1.0 V, and both conveyor pairs are degenerated with split tails.
+     - thd bench, make check: thd -75.6 dB at worst (ff_hot). The crossings run is
+       not built yet.
+   * - DR7
+     - moderate
+     - The whole rail rejection target was given to the buffer, while the X error
+       of DVCC1 reaches VOUT at 0 dB in LP.
+     - Budgets at 100 kHz: obuf 54 dB, DVCC1 56 dB, DVCC2 46 dB, AGND 40 dB.
+     - dvcc bench (psrr_x_db at least 100.2 dB), agnd bench (at least 60.4 dB),
+       make blocks. Rows psrr_100k (77.7 dB) and psrr_100k_mc (65.5 dB), make
+       check.
+   * - DR8
+     - moderate
+     - The current table did not add up (the all-pass inverter was booked wrongly,
+       and the bias outputs were counted twice).
+     - The all-pass inverter is the op amp at 7 uA bias. Each block has its own
+       supply pin inside the core, so each current is read on its own.
+     - idd bench, make check: 0.852 mA at tt, of which each DVCC+ 156 uA, obuf
+       211 uA, apinv 148 uA, agnd 146 uA and bias 26 uA.
+   * - DR9
+     - moderate
+     - A model typed from the transfer function misses rX, the node capacitances
+       and the buffer lag, and reads f0 3.3 to 3.8% low.
+     - The model is not built yet. It must carry alpha, beta, gamma with their
+       poles, rX, rZ, CY and CZ from the dvcc bench, and obuf as a one-pole
+       follower, and find f0 the same way as the transistor benches.
+     - Row model_f0, in signoff/pending.
+   * - DR10
+     - minor
+     - On the 1 ms ramp the reference settles before the ramp ends, so the settling
+       time counted from the ramp's end is negative and fails a lone maximum.
+     - settle_us is clamped at 0 and rounded up to the 0.1 us step.
+     - startup bench, row startup_time (0.1 us at worst), make check.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, with its result
+   * - SR1
+     - serious
+     - Production trim sets the codes once at 3.3 V, but the rail may then be
+       anywhere from 3.0 to 3.6 V. A bench that trims again at each supply never
+       sees the switches' share of R move with the rail.
+     - The trim bench trims each corner at 3.3 V and 27 C, holds both codes, and
+       then reads f0 and Q at 3.0, 3.3 and 3.6 V. Every reading is judged by the
+       rows.
+     - trim bench, make check: f0 1000.7 to 1008.7 kHz and Q 2.00 to 2.02 over
+       the three corners and three supplies with the codes held.
+   * - SR2
+     - serious
+     - Band-stop was scored only at 0.2, 0.5, 2 and 5 f0, where an all-pass in its
+       place errs by 0.46 dB at most. A steering fault that turns band-stop into
+       all-pass would pass.
+     - shape_err_db also finds the minimum of abs(H) within 5% of f0, sampled at
+       200 points a decade, and scores 20 dB unless that minimum lies at least
+       20 dB below the passband.
+     - tests/test_response.py (an all-pass scored as band-stop fails). The planted
+       fault tests/cases/bs_decoded_as_ap.patch decodes the VINV select from SEL1 and
+       SEL3 and fails function_tt with 20 dB (faults check, make check).
+   * - SR3
+     - serious
+     - A noise deck at fixed codes reads the fast corner with f0 near 1.23 MHz, so
+       much of the Q peak lies above the 1 MHz integration limit and the reading is
+       about 20% low.
+     - The noise bench runs the production trim first at each corner, then
+       integrates the output noise from 1 kHz to 1 MHz with the codes found.
+     - noise bench, make check: 187.0 uVrms at worst (ff_hot, trimmed to codes
+       27 and 29).

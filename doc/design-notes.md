@@ -59,7 +59,8 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   carries it into the Z copy, where R2 turns it into filter noise. The input-referred noise at
   100 kHz hid this. The drivers and the PMOS sources are now degenerated with rppd, the X stage
   runs at 40 uA, and the spare current goes to 16 uA tails. The noise bench now reads
-  158.7 uVrms (tt, schematic). The dvcc testbench prints the Z current noise (inz_1k_pa, inz_na)
+  158.5 uVrms at tt and 187.0 uVrms at ff_hot, the worst corner (noise bench, make check,
+  schematic). The dvcc testbench prints the Z current noise (inz_1k_pa, inz_na)
   so that you can see this term directly.
 - Note that the X stage has no headroom to spare at X = 0.51 V. The driver and its cascode
   keep about 25 mV above VDSAT each, so check them at 3.0 V before you make XRNX longer.
@@ -68,6 +69,7 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   transconductance, so the 25 fF Miller capacitor no longer split the node-a and X poles.
   The Miller capacitor is now 100 fF with the same 20 kohm zero resistor. The overshoot is
   0.06% at tt, 0% at ss_cold and 2.7% at ff_hot (a 0.5 us step run of the step bench's
-  DVCC+ follower, schematic). The alpha and beta poles stay near 200 MHz at ss_cold, while
+  DVCC+ follower, schematic). The step bench of make check gives at most 0.20% at tt and
+  3.18% at ff_hot. The alpha and beta poles stay near 200 MHz at ss_cold, while
   gamma's phase lead grows to an equivalent -56 MHz, because the Miller current leaves X
   without reaching Z. The lead and the alpha and beta lags nearly cancel in the filter loop.
