@@ -1,20 +1,24 @@
 # Gunbiq build, benches and sign-off
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(wildcard layout/*.tcl)
+GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUTS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/gunbiq.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist schematics sim main blocks trim-sweep test check signoff pending clean
+.PHONY: all netlist layout schematics sim main blocks trim-sweep crossings rules layout-plots test check signoff pending clean
 
 all: netlist
 
@@ -33,6 +37,24 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(abspath build/netlist) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
+# Draw each block with Magic in a fresh scratch folder, since Magic would load an old
+# .mag of the same name; the script writes GDS_OUT
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && GDS_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
+
+# Measure LU.b and the wide-metal spacing on every drawn block
+rules: $(GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+
+# Pictures of the drawn blocks for the documents
+layout-plots: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py $(foreach g,$(GDS),$(g) doc/layout_$(notdir $(basename $(g))).png)
+
 # One bench at one corner
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -49,6 +71,10 @@ blocks: netlist
 # Untrimmed f0 spread and the codes each die needs, at every corner and mismatch sample
 trim-sweep: netlist
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out build/trim-sweep
+
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI)
+crossings: netlist
+	$(PYTHON) crossings/run.py
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

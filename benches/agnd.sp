@@ -49,12 +49,14 @@ let psrr_db = -rail_gain_db
 print psrr_db
 
 * Load current at which AGND moves by 10 mV
-dc itest 0 -60m -20u
+* Sweep far past the 120 uA budget, because the class-AB output sources over 60 mA at
+* fast and cold corners before it moves by 10 mV.
+dc itest 0 -150m -50u
 let shift = agnd - agnd[0]
 meas dc source_limit when shift=-10m
 let isource_ua = -source_limit*1e6
 print isource_ua
-dc itest 0 60m 20u
+dc itest 0 150m 50u
 let shift = agnd - agnd[0]
 meas dc sink_limit when shift=10m
 let isink_ua = sink_limit*1e6

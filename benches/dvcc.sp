@@ -1,15 +1,26 @@
 DVCC+ cell with its macro loads
 
-* set supply, analog ground and bias
+* set supply and analog ground
 vdd vdda 0 dc {vdd} ac 0
 vagnd agnd 0 dc {vcm}
-ib ib 0 dc 10u
+
+* take IB from the macro's bias cell, the other outputs loaded by their cells' input diodes
+* An ideal 10 uA would read the conveyor at another operating point, since the
+* reference gives 7.5 uA at ss_cold and the input pairs sit near weak inversion.
+xbias ib ib_d2 ib_ob ib_ap ib_ag vdda 0 bias
+xdiode_d2 ib_d2 ib_d2 vdda vdda sg13_hv_pmos w=5u l=1u ng=5 m=1
+xdiode_ob ib_ob ib_ob vdda vdda sg13_hv_pmos w=4u l=1u ng=1 m=1
+xdiode_ap ib_ap ib_ap vdda vdda sg13_hv_pmos w=4u l=1u ng=1 m=1
+xdiode_ag ib_ag ib_ag vdda vdda sg13_hv_pmos w=4u l=1u ng=1 m=1
 
 * drive the inputs in turn
 vy1 y1 0 dc {vcm} ac 0
 vy2 y2 0 dc {vcm} ac 0
 
-xdut y1 y2 x agnd z ib vdda 0 dvcc
+* feed the conveyor through its own supply and bias senses
+vddut vdda vdut dc 0
+vib ib_dut ib dc 0
+xdut y1 y2 x agnd z ib_dut vdut 0 dvcc
 
 * load X with R2 and its wire, sensing IX at the pin
 vix x xl dc 0
@@ -25,12 +36,14 @@ hzn zn 0 vz 1
 
 .control
 set num_threads=1
-save x xl zn vix#branch vz#branch vdd#branch inoise_spectrum onoise_spectrum onoise_total
+save x xl zn vix#branch vz#branch vddut#branch vib#branch inoise_spectrum onoise_spectrum onoise_total
 
-* take the supply current from the operating point
+* take the conveyor's supply current and its bias from the operating point
 op
-let idd_ua = -i(vdd) * 1e6
+let idd_ua = i(vddut) * 1e6
+let ib_ua = i(vib) * 1e6
 print idd_ua
+print ib_ua
 
 * drive Y1 for alpha and gamma
 alter @vy1[acmag] = 1

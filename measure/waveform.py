@@ -18,7 +18,7 @@ def _check_trace(t, y):
 
 
 def thd_db(t, y, tone_hz, periods, harmonics=9, samples_per_period=256):
-    """THD in dB of the last whole periods of a tone, by FFT of a uniform resampling."""
+    """THD in dB of the last whole periods of a tone, by FFT of a uniform resampling, and the tone's peak amplitude."""
     t, y = _check_trace(t, y)
     if tone_hz <= 0 or periods < 1:
         raise MeasureError("THD needs a positive tone and at least one period")

@@ -75,3 +75,11 @@ def test_time_step_too_small_fails():
     sim = simulator({"tran": ["stderr doAnalyses: TRAN:  Timestep too small"]})
     with pytest.raises(SimulationError):
         sim.command("tran")
+
+
+@pytest.mark.parametrize("stream", ["stdout", "stderr"])
+def test_redefined_subcircuit_fails(stream):
+    print(f"a .subckt redefinition on {stream} must stop the run")
+    sim = simulator({"source deck.sp": [f"{stream} Warning: redefinition of .subckt rbank_f0, ignored"]})
+    with pytest.raises(SimulationError, match="redefinition"):
+        sim.command("source deck.sp")

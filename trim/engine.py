@@ -84,6 +84,10 @@ class Ngspice:
         lowered = line.lower()
         if to_stderr and any(word in lowered for word in ("error", "fatal", "too small", "aborted")):
             self.errors.append(line)
+        elif "redefinition of .subckt" in lowered:
+            # ngspice keeps the first definition and warns only, so a cell that is also
+            # included from the deck would hide the one that signoff supplies.
+            self.errors.append(line)
         elif "singular matrix" in lowered:
             # The operating point hit a singular matrix; it counts as an error
             # unless gmin or source stepping then completes within the same command.
@@ -136,6 +140,12 @@ class Ngspice:
         if np.iscomplexobj(h) is False:
             h = h.astype(complex)
         return freq, h
+
+    def tran(self, step, stop, nodes):
+        """Transient from 0 to stop; returns time and one array per node."""
+        self.command(f"tran {step:g} {stop:g} 0 {step:g}")
+        time = np.real(self.vector("time"))
+        return time, [np.real(self.vector(node)) for node in nodes]
 
     def close(self):
         self.log.flush()

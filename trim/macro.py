@@ -69,6 +69,19 @@ class Macro:
         self.sweeps += 1
         return self.sim.ac("v(vout)", 1e4, 20e6, 50)
 
+    def tone(self, mode, fcode, qcode, tone_hz, cycles, step, nodes, amplitude=0.2):
+        """Play a sine of the given peak amplitude at VIN for a number of cycles; returns time and each node."""
+        self.set(fcode=fcode, qcode=qcode, tone_amp=amplitude, tone_hz=tone_hz, **MODE_PINS[mode])
+        # save a few nodes a command, since ngspice cuts long command lines
+        for first in range(0, len(nodes), 8):
+            self.sim.command("save " + " ".join(nodes[first:first + 8]))
+        try:
+            return self.sim.tran(step, cycles / tone_hz, nodes)
+        finally:
+            # put the source back to a plain AC stimulus for the sweeps that follow
+            self.sim.command("save all")
+            self.set(tone_amp=0)
+
     def f0(self, fcode, qcode):
         return fit_lowpass(*self.sweep("lp", fcode, qcode))[0]
 

@@ -5,9 +5,10 @@
 ** reference and cascode bias
 XMB IB IB sb VDDA sg13_hv_pmos w=5u l=1u ng=5 m=1 ; diode for the 10 uA input, the unit of every PMOS source
 XRB VDDA sb VDDA rppd w=0.5u l=48u m=1 b=0 ; 25 kohm, 0.25 V like every PMOS source, so the copies keep their ratio
-XMB1 vcn IB sb1 VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; 2 uA for the cascode bias
+XMB1 vcnx IB sb1 VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; 2 uA for the cascode bias
 XRB1 VDDA sb1 VDDA rppd w=0.5u l=240u m=1 b=0 ; 125 kohm, the same 0.25 V drop at 2 uA
-XMB2 vcn vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; long diode, VGS 1.13 V sets the NMOS cascodes
+XRCX vcnx vcn VSSA rppd w=0.5u l=57.7u m=1 b=0 ; 30 kohm, lifts the X-stage cascodes by 60 mV toward the XRNX drop that the drivers stand on
+XMB2 vcn vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; long diode, VGS 1.13 V sets the mirror cascodes
 XMB4 vcp vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; copies 2 uA to the PMOS cascode diode
 XMB3 vcp vcp VDDA VDDA sg13_hv_pmos w=0.6u l=6u ng=1 m=1 ; long diode, VSG near 1.8 V keeps the degenerated PMOS sources saturated
 
@@ -38,18 +39,18 @@ XCC X cm cap_cmim w=8.16u l=8.16u m=1 ; 100 fF Miller cap, splits the node-a and
 XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the zero past the X pole
 
 ** X stage
-XMPX px IB spx VDDA sg13_hv_pmos w=20u l=1u ng=20 m=1 ; 40 uA source, still above the 31 uA full-scale X current
-XRPX VDDA spx VDDA rppd w=1u l=24u m=1 b=0 ; 6.2 kohm degeneration, cuts the source noise that reaches Z
+XMPX px IB spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; 50 uA source, 37.5 uA at ss_cold, above the 31 uA full-scale X current
+XRPX VDDA spx VDDA rppd w=1u l=19.2u m=1 b=0 ; 5.0 kohm degeneration, 0.25 V like XRB, cuts the source noise that reaches Z
 XMPXC X vcp px VDDA sg13_hv_pmos w=16u l=0.45u ng=2 m=1 ; cascode for source rejection
-XMNXC X vcn nx VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; wide cascode, low VDSAT leaves room for XRNX at X = 0.51 V
+XMNXC X vcnx nx VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; wide cascode, low VDSAT leaves room for XRNX at X = 0.51 V
 XMNX nx a snx VSSA sg13_hv_nmos w=48u l=0.5u ng=8 m=1 ; common-source driver, wide for flicker area and low VDSAT
 XRNX snx VSSA VSSA rppd w=1u l=9u m=1 b=0 ; 2.3 kohm degeneration, cuts the driver noise copied into Z
 
 ** Z copy
-XMPZ pz IB spz VDDA sg13_hv_pmos w=20u l=1u ng=20 m=1 ; equal to XMPX, so Z carries IX
-XRPZ VDDA spz VDDA rppd w=1u l=24u m=1 b=0 ; equal to XRPX
+XMPZ pz IB spz VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; equal to XMPX, so Z carries IX
+XRPZ VDDA spz VDDA rppd w=1u l=19.2u m=1 b=0 ; equal to XRPX
 XMPZC Z vcp pz VDDA sg13_hv_pmos w=16u l=0.45u ng=2 m=1 ; cascode, rZ above 1 Mohm
-XMNZC Z vcn nz VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; cascode, equal to XMNXC
+XMNZC Z vcnx nz VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; cascode, equal to XMNXC
 XMNZ nz a snz VSSA sg13_hv_nmos w=48u l=0.5u ng=8 m=1 ; copy of XMNX, gamma set by their match
 XRNZ snz VSSA VSSA rppd w=1u l=9u m=1 b=0 ; equal to XRNX
 .ends

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Full-scale tones at the trimmed f0, with the saturation margin of every signal-path device"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.waveform import thd_db  # noqa: E402
+from trim.macro import production_trim, signoff_macro  # noqa: E402
+
+# Watched devices of each block instance in the core, by group
+WATCHED = {
+    "dvcc": {
+        "input": ("xm1", "xm2", "xm3", "xm4", "xmt1", "xmt2", "xmt3", "xmt4"),
+        "mirror": ("xml1", "xml1c", "xml2", "xml2c"),
+        "xstage": ("xmpx", "xmpxc", "xmnxc", "xmnx"),
+        "zcopy": ("xmpz", "xmpzc", "xmnzc", "xmnz"),
+    },
+    "opamp": {"amp": ("xmpt", "xm1", "xm2", "xm3", "xm4", "xm6", "xm7")},
+    "agnd": {"amp": ("xmpt", "xm1", "xm2", "xm3", "xm4", "xmn", "xmp")},
+}
+INSTANCES = (("xdvcc1", "dvcc"), ("xdvcc2", "dvcc"), ("xobuf", "opamp"), ("xagnd", "agnd"))
+SAMPLES_PER_CYCLE = 48
+
+
+def core_nets():
+    """Nets on the ports of each watched instance, and the core's own ports, from the top level."""
+    text = (Path(__file__).resolve().parents[1] / "cells" / "gunbiq.spice").read_text()
+    lines = [line.split() for line in re.sub(r"\n\+", " ", text).lower().splitlines()]
+    core = next(words[2:] for words in lines if words[:2] == [".subckt", "gunbiq_core"])
+    names = {i for i, _ in INSTANCES}
+    return {words[0]: words[1:-1] for words in lines if words and words[0] in names}, set(core)
+
+
+def subcircuits(netlist):
+    """Ports and MOS instances (terminals, model, sizes) of every subcircuit in the netlist."""
+    found = {}
+    current = None
+    for line in re.sub(r"\n\+", " ", Path(netlist).read_text()).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1].lower(), {"ports": [w.lower() for w in words[2:] if "=" not in w], "mos": {}})
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None and len(words) > 5 and words[5].startswith("sg13_hv_"):
+            current["mos"][words[0].lower()] = ([w.lower() for w in words[1:5]], words[5], " ".join(words[6:]))
+    return found
+
+
+def top_net(net, core_ports):
+    """A core net as the bench names it: supplies are the rail, the core's ports are the bench's pins."""
+    if net.startswith("vdd_"):
+        return "vdda"
+    if net == "vssa":
+        return "0"
+    return net if net in core_ports else f"xdut.xcore.{net}"
+
+
+def watched_devices(netlist):
+    """(label, model, sizes, [d, g, s, b] bench nets) of every watched device."""
+    cells = subcircuits(netlist)
+    ports, core_ports = core_nets()
+    devices = []
+    for instance, cell in INSTANCES:
+        mapping = dict(zip(cells[cell]["ports"], ports[instance]))
+        for group, names in WATCHED[cell].items():
+            for name in names:
+                terminals, model, sizes = cells[cell]["mos"][name]
+                nets = [top_net(mapping[t], core_ports) if t in mapping else f"xdut.xcore.{instance}.{t}" for t in terminals]
+                devices.append((f"{instance}.{group}", name, model, sizes, nets))
+    return devices
+
+
+def saturation_margins(sim, run_dir, header, devices, bias):
+    """VDS - VDSAT of each device at every sampled instant, each device alone at its own terminal voltages."""
+    deck = Path(run_dir) / "devices.sp"
+    lines = ["Watched devices at sampled terminal voltages", f".include {header}"]
+    for k, (_, _, model, sizes, _) in enumerate(devices):
+        lines.append(f"xd{k} d{k} g{k} s{k} b{k} {model} {sizes}")
+        lines.extend(f"v{t}{k} {t}{k} 0 0" for t in "dgsb")
+    lines.append(".end")
+    deck.write_text("\n".join(lines) + "\n")
+    sim.load(deck)
+    margins = np.zeros((len(devices), bias.shape[1]))
+    for sample in range(bias.shape[1]):
+        for k in range(len(devices)):
+            for j, t in enumerate("dgsb"):
+                sim.command(f"alter v{t}{k} dc = {bias[4 * k + j, sample]:.6f}")
+        sim.command("op")
+        for k, (_, _, model, _, _) in enumerate(devices):
+            path = f"@n.xd{k}.n{model}"
+            margins[k, sample] = sim.vector(f"{path}[vds]")[0] - abs(sim.vector(f"{path}[vdss]")[0])
+    return margins
+
+
+def main():
+    macro = signoff_macro()
+    supply = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    devices = watched_devices(os.environ["SIGNOFF_NETLIST"])
+    nets = sorted({net for *_, four in devices for net in four if net != "0"})
+
+    # Trim as production does, then find the part's own f0 at the corner
+    fcode, qcode = production_trim(macro)
+    print(f"fcode = {fcode}")
+    print(f"qcode = {qcode}")
+    macro.set(vsup=supply, temp=temp)
+    f0 = macro.f0(fcode, qcode)
+    print(f"f0_khz = {f0 / 1e3:.3f}")
+
+    # Play 400 mVpp at f0 in low-pass and high-pass, keeping every terminal voltage
+    traces = {}
+    for mode in ("lp", "hp"):
+        print(f"tone {mode} at {f0 / 1e3:.1f} kHz")
+        nodes = ["v(vout)", "v(xdut.xcore.agnd)"] + [f"v({net})" for net in nets]
+        t, values = macro.tone(mode, fcode, qcode, f0, 14, 2e-9, nodes)
+        thd, peak = thd_db(t, values[0], f0, 8)
+        settled = t >= t[-1] - 8 / f0
+        agnd = values[1][settled]
+        print(f"output {2e3 * peak:.1f} mVpp")
+        print(f"thd_f0_db = {thd:.2f}")
+        print(f"agnd_dev_mv = {1e3 * np.max(np.abs(agnd - np.mean(agnd))):.3f}")
+
+        # Sample the last cycle evenly
+        instants = t[-1] - np.arange(SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * f0)
+        level = {net: np.interp(instants, t, v) for net, v in zip(nets, values[2:])}
+        level["0"] = np.zeros_like(instants)
+        traces[mode] = np.array([level[net] for *_, four in devices for net in four])
+
+    # Evaluate every device alone at its sampled terminal voltages
+    for mode, bias in traces.items():
+        margins = saturation_margins(macro.sim, run_dir, os.environ["SIGNOFF_HEADER"], devices, bias)
+        worst = {}
+        print(f"margins {mode}")
+        for (group, name, *_), row in zip(devices, margins):
+            print(f"device {group}.{name}: {1e3 * row.min():.0f} mV")
+            if group not in worst or row.min() < worst[group][0]:
+                worst[group] = (row.min(), name)
+        for group, (margin, name) in worst.items():
+            print(f"margin {group}: {1e3 * margin:.0f} mV at {name}")
+        print(f"sat_margin_mv = {1e3 * min(m for m, _ in worst.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()

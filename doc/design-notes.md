@@ -73,3 +73,43 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   3.18% at ff_hot. The alpha and beta poles stay near 200 MHz at ss_cold, while
   gamma's phase lead grows to an equivalent -56 MHz, because the Miller current leaves X
   without reaching Z. The lead and the alpha and beta lags nearly cancel in the filter loop.
+
+## Full-scale tones and the crossings
+
+- The thd bench played its tones at f0 at codes 15/15 and at a fixed 1 MHz, so at ss_cold
+  (untrimmed f0 827 kHz) the low-pass tone reached only about 264 mV peak at the output. The
+  bench now runs the production trim at each corner, reads the part's own f0 at the corner's
+  supply and temperature, and plays 400 mVpp there in LP and HP. Its old output printed the
+  peak amplitude under the label mVpp. The bench now prints twice the peak as mVpp, and the
+  unit test of the THD measurement holds the peak of a known tone.
+- At the trimmed f0 the low-pass tone gave -36.1 dB THD at ss_cold (`signoff sim
+  signoff/gunbiq.toml thd --corner ss_cold`, schematic, codes 4/3). Two faults in the DVCC+ X
+  stage caused it:
+  - The X-stage source ran at 40 uA from a 10 uA reference, but the reference gives 7.5 uA at
+    ss_cold, which leaves 30 uA. The trimmed R2 there is 14.2 kohm, so the 0.45 V peak at X1
+    asks for 31 uA, and the driver XMNX was cut off at the top of every cycle (its source
+    node fell to 0 V). The X and Z sources are now 50 uA (XMPX, XMPZ 25 fingers, with 5.0
+    kohm degeneration for the same 0.25 V drop as the reference), 37.5 uA at ss_cold.
+  - The X-stage cascodes took their gate from the mirror's cascode bias, which was set
+    before XRNX was added. At the low peak of X the driver sat 27 mV inside triode (fullscale
+    bench, x_ss_cold). XRCX (30 kohm) now lifts the X and Z cascode gates (vcnx) above vcn.
+  The low-pass tone now gives -49.9 dB at ss_cold and the high-pass tone -54.8 dB (fullscale
+  bench in the crossings run). The project's own row thd_f0 (at most -46 dB, thd bench, every
+  corner) keeps this case in make check.
+- The lift of vcnx is a current through an rppd, so it follows the reference, which is
+  highest at the hot corners, where the cascodes need the least lift. A 56 kohm XRCX
+  mended ss_cold but put XMNXC about 95 mV inside triode at ff_hot, with -45.7 dB at the
+  trimmed f0 in LP (thd bench, ff_hot, schematic). 30 kohm balances the two: the crossings
+  run gives -49.9 dB at x_ss_cold (XMNX 13 mV inside triode) and -49.5 dB at x_ss_bcs (XMNXC
+  86 mV inside triode). A cascode bias that replicates the driver and its degeneration would
+  remove the conflict; it is not built, so full-scale at f0 stays near -50 dB at the
+  extreme corners.
+- The 50 uA X stage raises the conveyor's current from 156 to 176 uA at tt, and its Z
+  current noise, so the output noise rose from 187.0 to about 194 uVrms at ff_hot, HP
+  (noise bench, make check, schematic), against 200.
+- The agnd bench could not find its source limit at ff, 3.6 V, -40 C (crossings run): the
+  class-AB output sources more than its 60 mA sweep before AGND moves by 10 mV. The sweeps
+  now run to 150 mA each way.
+- The dvcc bench fed IB from an ideal 10 uA at every corner. It now takes IB from the bias
+  cell with the other outputs loaded by their cells' input diodes, so that the recorded
+  poles, rX and noise belong to the real operating point (7.5 uA at ss_cold).
