@@ -12,6 +12,7 @@ XSCHEM_HOME := $(abspath build/xschem_home)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG := signoff/gunbiq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
@@ -56,20 +57,20 @@ layout-plots: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(foreach g,$(GDS),$(g) doc/layout_$(notdir $(basename $(g))).png)
 
 # One bench at one corner
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Whole macro at typical, five responses
-main: netlist
+main: netlist layout
 	signoff sim $(CONFIG) function --corner tt --out build/main
 	$(PYTHON) benches/responses.py build/main/spec/function/tt
 
 # Recorded block benches at every corner (no row judges them)
-blocks: netlist
+blocks: netlist layout
 	signoff sim $(CONFIG) dvcc rbank agnd ctl --corner tt,ss_cold,ff_hot --out build/blocks
 
 # Untrimmed f0 spread and the codes each die needs, at every corner and mismatch sample
-trim-sweep: netlist
+trim-sweep: netlist layout
 	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out build/trim-sweep
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI)
@@ -79,11 +80,12 @@ crossings: netlist
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+# Every configuration in signoff/, each whole
+signoff: netlist layout
+	@set -e; for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config; done
 
 # Everything that CI runs
-check: netlist test signoff
+check: netlist layout test rules signoff
 
 pending:
 	@cat signoff/pending

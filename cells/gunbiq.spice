@@ -1,12 +1,13 @@
 * Gunbiq universal biquad macro
 
 .include cells/apinv.spice
-.include cells/rbank_f0.spice
 .include cells/rbank_q.spice
 .include cells/steer.spice
 
 * Core with one supply pin a block, so that a testbench can read each block's current.
-* Wire loads are estimates until the core is drawn.
+* rbank_f0 is not included here: it is a listed cell, so that its extraction is the only
+* definition. The wire loads below are estimates of the routing between the blocks, which
+* is not drawn.
 .subckt gunbiq_core VIN VCM VOUT SEL1 SEL2 SEL3 NEG2 F0 F1 F2 F3 F4 Q0 Q1 Q2 Q3 Q4
 + VDD_BIAS VDD_AGND VDD_CTL VDD_D1 VDD_D2 VDD_OBUF VDD_APINV VSSA
 

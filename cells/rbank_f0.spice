@@ -2,7 +2,7 @@
 
 * Unit resistor, 270 ohm (one LSB), wide enough for matching
 .subckt rbank_f0_r1 A B VSSA
-XR A B VSSA rppd w=2u l=1.825u b=0 m=1
+XR A B VSSA rppd w=2u l=1.83u b=0 m=1
 .ends rbank_f0_r1
 
 * Binary groups of units

@@ -2,7 +2,7 @@
 
 * Unit resistor, the same 270 ohm as in rbank_f0
 .subckt rbank_q_r1 A B VSSA
-XR A B VSSA rppd w=2u l=1.825u b=0 m=1
+XR A B VSSA rppd w=2u l=1.83u b=0 m=1
 .ends rbank_q_r1
 
 * Binary groups of units

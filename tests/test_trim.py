@@ -95,3 +95,24 @@ def test_non_finite_figure_fails():
     print("a measurement that returns NaN")
     with pytest.raises(TrimError):
         trim_f0(lambda code: float("nan"))
+
+
+def test_identical_subcircuit_copies_are_kept_once(tmp_path):
+    print("a netlist that repeats a subcircuit word for word keeps one copy")
+    from trim.macro import single_definitions
+    cell = ".subckt tgate A B EN\nXMN A EN B sg13_hv_nmos w=1u l=0.45u\n.ends tgate\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n" + cell + ".subckt bank T B\nX1 T B EN tgate\n.ends bank\n" + cell)
+    text = single_definitions(netlist, tmp_path).read_text()
+    assert text.count(".subckt tgate") == 1
+    assert ".subckt bank" in text
+
+
+def test_different_subcircuit_copies_stop_the_run(tmp_path):
+    print("two different definitions of one subcircuit must stop the run")
+    from trim.engine import SimulationError
+    from trim.macro import single_definitions
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt r A B\nR1 A B 1k\n.ends r\n.subckt r A B\nR1 A B 2k\n.ends r\n")
+    with pytest.raises(SimulationError, match="differently"):
+        single_definitions(netlist, tmp_path)

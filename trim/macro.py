@@ -5,7 +5,7 @@ from pathlib import Path
 
 from measure.response import bandpass_q, fit_lowpass
 
-from .engine import Ngspice
+from .engine import Ngspice, SimulationError
 from .search import trim_f0, trim_q
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,13 +20,43 @@ TRIM_SUPPLY = 3.3
 TRIM_TEMP = 27.0
 
 
+def single_definitions(netlist, run_dir):
+    """A copy of the netlist with each subcircuit defined once.
+
+    A later copy of a subcircuit that is identical to the first is dropped, since ngspice
+    would ignore it anyway. Two different definitions of one name stop the run, because
+    ngspice would silently keep the first.
+    """
+    kept, seen, block, name = [], {}, None, None
+    for line in Path(netlist).read_text().splitlines(keepends=True):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            block, name = [line], words[1].lower()
+            continue
+        if block is None:
+            kept.append(line)
+            continue
+        block.append(line)
+        if words and words[0].lower().startswith(".ends"):
+            text = "".join(block)
+            if name not in seen:
+                seen[name] = text
+                kept.append(text)
+            elif seen[name] != text:
+                raise SimulationError(f"{netlist} defines subcircuit {name} twice, differently")
+            block = None
+    copy = Path(run_dir) / "cells_once.spice"
+    copy.write_text("".join(kept))
+    return copy
+
+
 def write_deck(run_dir, header, netlist, title="Gunbiq macro"):
     """Deck of the macro with the harness: the netlist stays the same for the whole search."""
     deck = Path(run_dir) / "macro.sp"
     deck.write_text(
         f"{title}\n"
         f".include {header}\n"
-        f".include {netlist}\n"
+        f".include {single_definitions(netlist, run_dir)}\n"
         f".include {ROOT / 'cells' / 'gunbiq.spice'}\n"
         f".include {ROOT / 'benches' / 'harness.spice'}\n"
         f".include {ROOT / 'benches' / 'nodeset.spice'}\n"
