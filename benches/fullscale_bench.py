@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.waveform import thd_db  # noqa: E402
-from trim.macro import production_trim, signoff_macro  # noqa: E402
+from trim.macro import signoff_macro, trim_then_hold  # noqa: E402
 
 # Watched devices of each block instance in the core, by group
 WATCHED = {
@@ -102,17 +102,12 @@ def saturation_margins(sim, run_dir, header, devices, bias):
 
 def main():
     macro = signoff_macro()
-    supply = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     devices = watched_devices(os.environ["SIGNOFF_NETLIST"])
     nets = sorted({net for *_, four in devices for net in four if net != "0"})
 
     # Trim as production does, then find the part's own f0 at the corner
-    fcode, qcode = production_trim(macro)
-    print(f"fcode = {fcode}")
-    print(f"qcode = {qcode}")
-    macro.set(vsup=supply, temp=temp)
+    fcode, qcode = trim_then_hold(macro)
     f0 = macro.f0(fcode, qcode)
     print(f"f0_khz = {f0 / 1e3:.3f}")
 

@@ -2,27 +2,20 @@
 """Output noise of the trimmed macro in each mode"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim.macro import MODE_PINS, production_trim, signoff_macro  # noqa: E402
+from trim.macro import MODE_PINS, signoff_macro, trim_then_hold  # noqa: E402
 
 
 def main():
     macro = signoff_macro()
-    supply = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
 
-    # Trim as production does, at 27 C and 3.3 V
-    fcode, qcode = production_trim(macro)
-    print(f"fcode = {fcode}")
-    print(f"qcode = {qcode}")
-
-    # Integrate output noise from 1 kHz to 1 MHz at the corner
-    macro.set(vsup=supply, temp=temp)
+    # Trim as production does at 27 C and 3.3 V, then integrate the output noise from
+    # 1 kHz to 1 MHz at the corner
+    fcode, qcode = trim_then_hold(macro)
     for mode, pins in MODE_PINS.items():
         macro.set(fcode=fcode, qcode=qcode, **pins)
         macro.sim.command("noise v(vout) vsrc dec 20 1k 1meg")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Distortion of full-scale tones on the trimmed macro"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.waveform import thd_db  # noqa: E402
-from trim.macro import production_trim, signoff_macro  # noqa: E402
+from trim.macro import signoff_macro, trim_then_hold  # noqa: E402
 
 NODES = ("v(vout)", "v(xdut.xcore.agnd)")
 
@@ -27,14 +26,9 @@ def report(figure, t, vout, agnd, tone_hz, periods):
 
 def main():
     macro = signoff_macro()
-    supply = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
 
     # Trim as production does, then hold the codes at the corner
-    fcode, qcode = production_trim(macro)
-    print(f"fcode = {fcode}")
-    print(f"qcode = {qcode}")
-    macro.set(vsup=supply, temp=temp)
+    fcode, qcode = trim_then_hold(macro)
     f0 = macro.f0(fcode, qcode)
     print(f"f0_khz = {f0 / 1e3:.3f}")
 

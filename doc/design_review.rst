@@ -2,10 +2,12 @@ Gunbiq design review
 ====================
 
 The plan of Gunbiq went through two reviews before the circuits were built, both
-by reading the plan and the specification, with no simulation. The table below is
-the project's record of each case found: how severe it is, what the design does
-about it, and the test or sign-off row that covers it. Results come from the runs
-named in the last column, on the schematic with estimated wire loads.
+by reading the plan and the specification, with no simulation. The first cut and the
+plan for the drawn core then went through a third review. The tables below are the
+project's record of each case found: how severe it is, what the design does about it,
+and the test or sign-off row that covers it. Results in the first two tables come from
+the runs named in their last column, on the schematic with estimated wire loads. The
+third table names the view of each result.
 
 First review
 ------------
@@ -152,3 +154,108 @@ Second review
        integrates the output noise from 1 kHz to 1 MHz with the codes found.
      - noise bench, make check: 187.0 uVrms at worst (ff_hot, trimmed to codes
        27 and 29).
+
+Review of the first cut and of the plan for the drawn core
+----------------------------------------------------------
+
+FR1 to FR5 were found in the first cut. DR11 to DR15 were found in the plan for the
+drawn core and the model, before either was built. Results marked extracted come from
+the macro with dvcc, cfilt and rbank_f0 simulated from their Magic extraction and the
+other blocks from their schematics (make check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, with its result
+   * - FR1
+     - serious
+     - The corners were closed without a run at the crossings of the ranges (slow and
+       cold, fast and hot at the low rail, passives against transistors), and no
+       full-scale tone was played at the trimmed f0 with the devices' headroom read.
+     - make crossings runs each block's shortest bench at six crossings, on the
+       schematic, and plays 400 mVpp at the trimmed f0 in LP and HP with the
+       VDS - VDSAT of every signal-path device (fullscale bench). It found the
+       clipping X stage and the agnd bench's short sweep, both mended.
+     - results/crossings.md (make crossings, schematic): every row that its benches
+       print is met at every crossing, and only the stretch row ap_flat is missed.
+       Full-scale at f0 gives -49.9 dB at x_ss_cold and -49.5 dB at x_ss_bcs, with
+       the X-stage driver or the X and Z cascodes up to 106 mV inside triode at the
+       peaks.
+   * - FR2
+     - serious
+     - The f0 tones of the thd bench ran at codes 15/15 and 1 MHz, so at ss_cold
+       (untrimmed f0 827 kHz) the low-pass tone reached 264 mV peak instead of
+       400 mV, and the stress on X1, X2 and AGND was understated at every corner
+       but tt.
+     - The thd bench runs the production trim and plays both tones at the part's
+       own f0. It found -36.1 dB in LP at ss_cold, mended in the DVCC+ X stage (see
+       the design notes). The project's own row thd_f0 keeps the case.
+     - thd bench, row thd_f0 (at most -46 dB), make check, extracted: -48.6 dB at
+       worst (ff_hot, LP), -50.5 dB at ss_cold, with AGND moving by at most 1.4 mV.
+   * - FR3
+     - minor
+     - The thd post-processor printed the peak amplitude under the label mVpp, a
+       factor of 2.
+     - The bench prints twice the fitted peak as mVpp.
+     - tests/test_waveform.py holds the peak of a known tone; thd bench prints
+       800.6 mVpp for the low-pass tone at f0 at tt.
+   * - FR4
+     - moderate
+     - The specification asks for two planted circuit faults, one of which moves a
+       figure of the model. Both planted faults were in the control logic.
+     - Not built in this work.
+     - signoff/pending, under fault-circuit and fault-model.
+   * - FR5
+     - moderate
+     - The dvcc bench fed IB from an ideal 10 uA, while the bias cell gives 7.5 uA at
+       ss_cold, so the recorded poles and rX belonged to another operating point.
+     - The dvcc bench takes IB from the bias cell, its other outputs loaded by their
+       cells' input diodes.
+     - dvcc bench (make blocks, extracted DVCC+): see the block table of the README.
+   * - DR11
+     - serious
+     - Once rbank_f0 is drawn, the command benches (trim, drift, noise) would still
+       simulate the schematic bank, because it was in none of their cell lists and
+       cells/gunbiq.spice included it.
+     - rbank_f0 is a listed cell with its layout key and is in the cell list of
+       every command bench (trim, drift, thd, noise). The include is gone from
+       cells/gunbiq.spice. The trim simulator stops on ngspice's "redefinition of
+       .subckt" warning.
+     - tests/test_engine.py (a redefinition fails the run). The trim bench's netlist
+       holds "rbank_f0, extracted by Magic" (design notes). Rows f0_trimmed
+       (992.2 to 1000.1 kHz) and f0_drift (-1.08 % at worst), make check, extracted.
+   * - DR12
+     - serious
+     - A circuit fault planted in the DVCC+ schematic changes no simulated figure once
+       the cell is drawn, and a gain slip of a few percent is absorbed by the trim.
+     - The circuit faults are not built yet. They must be planted where the
+       simulation reads them (the layout script with a build step, or a block still
+       simulated from its schematic) and aimed at a row that the slip breaks.
+     - signoff/pending (fault-circuit, fault-model).
+   * - DR13
+     - serious
+     - A model cell named dvcc or opamp is hidden by the transistor cell of the same
+       name, so model_f0 would read 0.00 %.
+     - The trim simulator already stops on a redefined subcircuit. The model, with
+       cells of its own names, is not built yet.
+     - tests/test_engine.py; row model_f0 stands in signoff/pending.
+   * - DR14
+     - moderate
+     - The dvcc bench biased the conveyor with an ideal 10 uA (the same case as FR5).
+     - The dvcc bench takes IB from the bias cell. signoff/dvcc.toml, which judges
+       the drawn cell alone, sinks IB at the bias cell's value at each corner.
+     - dvcc bench (make blocks) and signoff/dvcc.toml (alpha, extracted).
+   * - DR15
+     - moderate
+     - The four DVCC+ input devices have their bodies on their own sources, so one
+       shared n-well shorts s1 to s2 across the degeneration resistor.
+     - Each input device is drawn as two halves, each in its own n-well and tap ring
+       tied to its source, in one common-centroid row 1 2 3 4 4 3 2 1 with a dummy at
+       each end.
+     - signoff/dvcc.toml, drc and lvs (make check).
+

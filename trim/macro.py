@@ -129,6 +129,15 @@ def production_trim(macro, f_target=1.0e6, q_target=2.0):
     return fcode, qcode
 
 
+def trim_then_hold(macro):
+    """Production trim, then the corner's own supply and temperature with the codes held."""
+    fcode, qcode = production_trim(macro)
+    print(f"fcode = {fcode}")
+    print(f"qcode = {qcode}")
+    macro.set(vsup=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
+    return fcode, qcode
+
+
 def signoff_macro():
     """The macro of the current sign-off run, from its environment."""
     run_dir = Path(os.environ["SIGNOFF_DIR"])

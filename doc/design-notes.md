@@ -98,18 +98,57 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   corner) keeps this case in make check.
 - The lift of vcnx is a current through an rppd, so it follows the reference, which is
   highest at the hot corners, where the cascodes need the least lift. A 56 kohm XRCX
-  mended ss_cold but put XMNXC about 95 mV inside triode at ff_hot, with -45.7 dB at the
-  trimmed f0 in LP (thd bench, ff_hot, schematic). 30 kohm balances the two: the crossings
-  run gives -49.9 dB at x_ss_cold (XMNX 13 mV inside triode) and -49.5 dB at x_ss_bcs (XMNXC
-  86 mV inside triode). A cascode bias that replicates the driver and its degeneration would
-  remove the conflict; it is not built, so full-scale at f0 stays near -50 dB at the
-  extreme corners.
-- The 50 uA X stage raises the conveyor's current from 156 to 176 uA at tt, and its Z
-  current noise, so the output noise rose from 187.0 to about 194 uVrms at ff_hot, HP
-  (noise bench, make check, schematic), against 200.
+  mended ss_cold but gave -45.7 dB at the trimmed f0 in LP at ff_hot (thd bench, ff_hot,
+  schematic). 30 kohm balances the two. At ff_hot it gives -48.7 dB, with the X and Z
+  cascodes XMNXC and XMNZC up to 116 mV inside triode at the low peak of X (`signoff sim
+  crossings/crossings.toml fullscale --corner ff_hot --schematic`). The crossings run gives
+  -49.9 dB at x_ss_cold (XMNX 13 mV inside triode) and -49.5 dB at x_ss_bcs (XMNXC and
+  XMNZC up to 106 mV inside triode). A cascode bias that replicates the driver and its
+  degeneration would remove the conflict. It is not built, so full-scale at f0 stays near
+  -50 dB at the extreme corners.
+- The 50 uA X stage raises the conveyor's current from 156 to 176 uA at tt (dvcc bench,
+  make blocks), and its Z current noise, so the output noise rose from 187.0 to 194.4 uVrms
+  at ff_hot, HP (noise bench, make check, extracted core), against 200.
 - The agnd bench could not find its source limit at ff, 3.6 V, -40 C (crossings run): the
   class-AB output sources more than its 60 mA sweep before AGND moves by 10 mV. The sweeps
-  now run to 150 mA each way.
+  now run to 150 mA each way, and the limit reads 74.9 mA there (`signoff sim
+  crossings/crossings.toml agnd --corner x_ff_wcs --schematic`).
 - The dvcc bench fed IB from an ideal 10 uA at every corner. It now takes IB from the bias
   cell with the other outputs loaded by their cells' input diodes, so that the recorded
   poles, rX and noise belong to the real operating point (7.5 uA at ss_cold).
+
+## Drawn core
+
+- A second `make layout` gave a DVCC+ with no devices, and LVS counted none. Magic ran in a
+  folder that still held the .mag of the first run, so `load dvcc` read it back and the
+  generators failed on top of it. The Makefile now empties each block's Magic folder before
+  it runs.
+- The kit's generators place each MIM plate and each rppd body on their grid, so the
+  schematic's 28.815 um capacitor unit was drawn 28.82 um and the 1.825 um bank unit
+  1.83 um. LVS passed within its 1% tolerance, but the extracted bank read 0.22% high. The
+  schematics of cfilt, rbank_f0 and rbank_q now give the drawn sizes.
+- Three combinations of the kit's MOS generator failed DRC while the DVCC+ was drawn: gate
+  vias on connected gates (M2.b), a guarded PMOS contacted at one gate end only (pSD.i), and
+  0.6 um devices whose Metal2 pieces fall under the minimum area (M2.d). The script
+  contacts the input halves at both gate ends, avoids gate vias on connected gates, and
+  paints larger Metal2 pads on the narrow devices.
+- The DVCC+ configuration first took its bench from the macro's dvcc bench, which
+  instantiates the bias cell and four kit diodes. The drawn cell's row then failed as "bias
+  has no layout yet". signoff/dvcc.toml now judges the cell alone with benches/dvcc_cell.sp,
+  which sinks IB at the bias cell's value at each corner.
+- The trim bench's netlist was read once after the bank was drawn:
+  build/signoff/gunbiq/spec/trim/tt_temp_27/cells.spice holds `* rbank_f0, extracted by
+  Magic` beside the extracted dvcc and cfilt, and cells/gunbiq.spice no longer includes the
+  schematic bank (make check).
+- With the core extracted, the stretch row ap_flat reads 1.04 dB at ff_hot against 0.86 dB
+  on the schematic, and the output noise 194.4 uVrms at ff_hot, HP (make check). The
+  trimmed Q code at ff_hot is 30 of 31, one code short of the end of the R1 bank.
+- The crossings run stopped in its fullscale bench with "too few nodes: xr2" once the
+  schematic bank left cells/gunbiq.spice: the bench's cell list in crossings/crossings.toml
+  lacked rbank_f0. This is the case that taking the include out was meant to catch, and
+  rbank_f0 is now in that list too.
+- In `signoff sim --schematic` runs the netlist that signoff writes defines tgate twice
+  (once as a listed cell and once beside the schematic bank), and the trim simulator
+  stopped on ngspice's redefinition warning. The trim deck now includes a copy of the
+  netlist that keeps one copy of a subcircuit repeated word for word, and still stops on
+  two different definitions of one name.

@@ -178,7 +178,7 @@ rbank x_ss_bcs: r_min_kohm=11.261, r_mid_kohm=14.708, r_max_kohm=18.373, step_mi
 ### agnd
 
 ```
-agnd x_ss_bcs: iq_ua=151.3, zout_ohm=4.8787..23.364, rail_gain_db=-61.12, psrr_db=61.12, source_limit=-0.026751, isource_ua=26751, sink_limit=0.0096277, isink_ua=9627.7, before=0.99887, peak=1.0207, after=1.0188, overshoot_pct=9.1128, sine_low=1.0184, sine_high=1.0193, sine_dev_mv=0.493
+agnd x_ss_bcs: iq_ua=151.3, zout_ohm=4.8787..23.364, rail_gain_db=-61.12, psrr_db=61.12, source_limit=-0.026751, isource_ua=26751, sink_limit=0.009628, isink_ua=9628, before=0.99887, peak=1.0207, after=1.0188, overshoot_pct=9.1128, sine_low=1.0184, sine_high=1.0193, sine_dev_mv=0.493
 ```
 
 ### ctl
@@ -274,8 +274,7 @@ rbank x_ff_wcs: r_min_kohm=12.919, r_mid_kohm=17.227, r_max_kohm=21.819, step_mi
 ### agnd
 
 ```
-agnd x_ff_wcs: the measure source_limit found nothing, and other figures rest on it; see build/crossings/agnd-x_ff_wcs/spec/agnd/x_ff_wcs/run.log
-signoff sim exited with 1: 
+agnd x_ff_wcs: iq_ua=164.11, zout_ohm=2.4998..17.104, rail_gain_db=-60.629, psrr_db=60.629, source_limit=-0.074941, isource_ua=74941, sink_limit=0.022103, isink_ua=22103, before=0.99947, peak=1.0195, after=1.0195, overshoot_pct=0.0050041, sine_low=1.0191, sine_high=1.0198, sine_dev_mv=0.354
 ```
 
 ### ctl
@@ -399,7 +398,7 @@ rbank x_tt_wcs: r_min_kohm=13.065, r_mid_kohm=17.313, r_max_kohm=21.839, step_mi
 ### agnd
 
 ```
-agnd x_tt_wcs: iq_ua=129.21, zout_ohm=3.9716..27.308, rail_gain_db=-59.875, psrr_db=59.875, source_limit=-0.045506, isource_ua=45506, sink_limit=0.014202, isink_ua=14202, before=0.99926, peak=1.0192, after=1.0192, overshoot_pct=0.010011, sine_low=1.0187, sine_high=1.0198, sine_dev_mv=0.564
+agnd x_tt_wcs: iq_ua=129.21, zout_ohm=3.9716..27.308, rail_gain_db=-59.875, psrr_db=59.875, source_limit=-0.045506, isource_ua=45506, sink_limit=0.014203, isink_ua=14203, before=0.99926, peak=1.0192, after=1.0192, overshoot_pct=0.010011, sine_low=1.0187, sine_high=1.0198, sine_dev_mv=0.564
 ```
 
 ### ctl
