@@ -166,8 +166,9 @@ make check
 `make check` netlists the xschem leaves, draws the core with Magic, runs the unit tests
 and layout/rules.py, and then runs `signoff run`, whole, on every configuration in signoff/
 (gunbiq, dvcc, cfilt and rbank_f0). CI (.ci/run) installs what it uses, runs `make check`
-and `make blocks`, and prints signoff/pending. The make check of these results took 1147 s
-on this 8-core machine, of which the macro's sign-off took about 17 minutes.
+and `make blocks`, and prints signoff/pending. On a fresh clone with an empty HOME it took
+1268 s on this 8-core machine, of which the macro's sign-off took about 19 minutes, and gave
+the same row figures as the table above.
 
 Other targets:
 
