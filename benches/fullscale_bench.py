@@ -78,8 +78,8 @@ def watched_devices(netlist):
     return devices
 
 
-def saturation_margins(sim, run_dir, header, devices, bias):
-    """VDS - VDSAT of each device at every sampled instant, each device alone at its own terminal voltages."""
+def load_devices(sim, run_dir, header, devices):
+    """Load a deck of the watched devices alone, each on its own four sources."""
     deck = Path(run_dir) / "devices.sp"
     lines = ["Watched devices at sampled terminal voltages", f".include {header}"]
     for k, (_, _, model, sizes, _) in enumerate(devices):
@@ -88,6 +88,10 @@ def saturation_margins(sim, run_dir, header, devices, bias):
     lines.append(".end")
     deck.write_text("\n".join(lines) + "\n")
     sim.load(deck)
+
+
+def saturation_margins(sim, devices, bias):
+    """VDS - VDSAT of each loaded device at every sampled instant of its terminal voltages."""
     margins = np.zeros((len(devices), bias.shape[1]))
     for sample in range(bias.shape[1]):
         for k in range(len(devices)):
@@ -131,8 +135,9 @@ def main():
         traces[mode] = np.array([level[net] for *_, four in devices for net in four])
 
     # Evaluate every device alone at its sampled terminal voltages
+    load_devices(macro.sim, run_dir, os.environ["SIGNOFF_HEADER"], devices)
     for mode, bias in traces.items():
-        margins = saturation_margins(macro.sim, run_dir, os.environ["SIGNOFF_HEADER"], devices, bias)
+        margins = saturation_margins(macro.sim, devices, bias)
         worst = {}
         print(f"margins {mode}")
         for (group, name, *_), row in zip(devices, margins):

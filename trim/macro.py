@@ -108,8 +108,9 @@ class Macro:
         try:
             return self.sim.tran(step, cycles / tone_hz, nodes)
         finally:
-            # put the source back to a plain AC stimulus for the sweeps that follow
-            self.sim.command("save all")
+            # Clear the save list, since a later save on top of "save all" would keep every
+            # node again, and put the source back to a plain AC stimulus.
+            self.sim.command("delete all")
             self.set(tone_amp=0)
 
     def f0(self, fcode, qcode):
