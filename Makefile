@@ -19,7 +19,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout schematics sim main blocks trim-sweep crossings rules layout-plots test check signoff pending clean
+.PHONY: all netlist layout model schematics sim main blocks trim-sweep trim-yield datasheet crossings rules layout-plots test check signoff pending clean
 
 all: netlist
 
@@ -56,6 +56,13 @@ rules: $(GDS)
 layout-plots: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(foreach g,$(GDS),$(g) doc/layout_$(notdir $(basename $(g))).png)
 
+# The Verilog-A conveyor, compiled by OpenVAF
+model: build/model/dvcc.osdi
+
+build/model/dvcc.osdi: model/dvcc.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # One bench at one corner
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -70,8 +77,28 @@ blocks: netlist layout
 	signoff sim $(CONFIG) dvcc rbank agnd ctl --corner tt,ss_cold,ff_hot --out build/blocks
 
 # Untrimmed f0 spread and the codes each die needs, at every corner and mismatch sample
+TRIM_SAMPLES ?= 30
 trim-sweep: netlist layout
-	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out build/trim-sweep
+	rm -rf build/trim-sweep
+	signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --samples 0 --out build/trim-sweep/corners
+	signoff sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) --out build/trim-sweep/tt
+	$(PYTHON) trim/sweep_report.py build/trim-sweep results/trim-sweep.md
+
+# Production trim on model dice drawn from the corner and mismatch spread of the conveyor
+trim-yield: netlist layout model
+	rm -rf build/trim-yield
+	signoff sim $(CONFIG) dvcc loop --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=3.3 --samples 0 --out build/trim-yield/corners
+	signoff sim $(CONFIG) dvcc --corner tt --samples 10 --out build/trim-yield/tt
+	$(PYTHON) model/trim_yield.py build/trim-yield results/trim-yield.md
+
+# Runs and plots of the datasheet; reads build/trim-yield, so run make trim-yield first
+datasheet: netlist layout
+	rm -rf build/datasheet
+	signoff sim $(CONFIG) fcode psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners
+	signoff sim $(CONFIG) noise function --corner tt --samples 0 --out build/datasheet/tt
+	$(PYTHON) doc/plot_responses.py build/datasheet/tt/spec/function/tt doc/responses_tt.png \
+	  "Five responses at tt, codes 15/15 (extracted core, make datasheet)"
+	$(PYTHON) doc/plot_datasheet.py build/datasheet/corners build/datasheet/tt build/trim-yield/dice.csv doc
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings: netlist

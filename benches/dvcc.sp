@@ -36,7 +36,7 @@ hzn zn 0 vz 1
 
 .control
 set num_threads=1
-save x xl zn vix#branch vz#branch vddut#branch vib#branch inoise_spectrum onoise_spectrum onoise_total
+save x xl zn vix#branch vz#branch vy1#branch vy2#branch vddut#branch vib#branch inoise_spectrum onoise_spectrum onoise_total
 
 * take the conveyor's supply current and its bias from the operating point
 op
@@ -82,6 +82,10 @@ let alpha_ph_mhz = 1 / tan(-cph(v(x)))
 let gamma_ph_mhz = 1 / tan(-cph(i(vz) / i(vix)))
 print alpha_ph_mhz
 print gamma_ph_mhz
+
+* read the Y1 input capacitance from the current that the source supplies at 1 MHz
+let cy1_ff = -imag(i(vy1)) / (2 * pi * 1e6) * 1e15
+print cy1_ff
 alter @vy1[acmag] = 0
 
 * drive Y2 for beta
@@ -102,6 +106,8 @@ end
 ac lin 1 1meg 1meg
 let beta_ph_mhz = 1 / tan(-cph(-v(x)))
 print beta_ph_mhz
+let cy2_ff = -imag(i(vy2)) / (2 * pi * 1e6) * 1e15
+print cy2_ff
 alter @vy2[acmag] = 0
 
 * inject current into X, then take R2 out of the result
@@ -116,6 +122,9 @@ alter @vz[acmag] = 1
 ac lin 1 1k 1k
 let rz_mohm = 1e-6 / abs(i(vz))
 print rz_mohm
+ac lin 1 1meg 1meg
+let cz_ff = -imag(i(vz)) / (2 * pi * 1e6) * 1e15
+print cz_ff
 alter @vz[acmag] = 0
 
 * ripple VDDA and read X at 100 kHz

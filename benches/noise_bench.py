@@ -2,8 +2,11 @@
 """Output noise of the trimmed macro in each mode"""
 
 import math
+import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -25,6 +28,14 @@ def main():
             sys.exit(1)
         print(f"mode {mode}")
         print(f"vn_uvrms = {total * 1e6:.2f}")
+
+        # Keep the density, which sits in the plot made just before the integrated one
+        plot = macro.sim.lib.ngSpice_CurPlot().decode()
+        spectrum = f"noise{int(plot.removeprefix('noise')) - 1}"
+        freq = np.real(macro.sim.vector(f"{spectrum}.frequency"))
+        density = np.abs(macro.sim.vector(f"{spectrum}.onoise_spectrum"))
+        np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / f"noise_{mode}.txt", np.column_stack([freq, density]))
+        print(f"vn_100k_nv = {np.interp(5.0, np.log10(freq), density) * 1e9:.1f}")
 
 
 if __name__ == "__main__":

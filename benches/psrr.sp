@@ -15,6 +15,7 @@ alterparam acsup=1
 reset
 ac dec 50 10k 20meg
 let rej = -db(v(vout))
+wrdata psrr_curve.txt v(vout)
 meas ac psrr_100k find rej at=100k
 meas ac psrr_10m find rej at=10meg
 if psrr_100k = 0 or psrr_10m = 0

@@ -13,8 +13,15 @@ class MeasureError(ValueError):
 
 def check_response(freq, h):
     """Return frequency and complex response as arrays, refusing garbled sweeps."""
-    freq = np.asarray(freq, dtype=float)
-    h = np.asarray(h, dtype=complex)
+    try:
+        freq = np.asarray(freq)
+        h = np.asarray(h)
+        if freq.dtype.kind not in "iuf" or h.dtype.kind not in "iufc":
+            raise ValueError
+        freq = freq.astype(float)
+        h = h.astype(complex)
+    except (TypeError, ValueError):
+        raise MeasureError("sweep holds a non-numeric value") from None
     if freq.ndim != 1 or freq.shape != h.shape or freq.size < 8:
         raise MeasureError("sweep needs matching frequency and response arrays of 8 points or more")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):

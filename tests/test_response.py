@@ -7,6 +7,7 @@ from measure.response import (
     MeasureError,
     allpass_flatness_db,
     bandpass_q,
+    check_response,
     fit_lowpass,
     ideal,
     shape_error_db,
@@ -58,6 +59,63 @@ def test_fit_refuses_garbled_sweeps(freq, h):
     print("a garbled sweep must raise")
     with pytest.raises(MeasureError):
         fit_lowpass(freq, h)
+
+
+def garble_input(kind):
+    """One sweep broken in one way, each a case that check_response must refuse."""
+    freq, h = FREQ.copy(), lowpass(1e6, 2.0)
+    if kind == "nan in h":
+        h[100] = np.nan
+    elif kind == "inf in freq":
+        freq[100] = np.inf
+    elif kind == "repeated frequency":
+        freq[101] = freq[100]
+    elif kind == "swapped frequencies":
+        freq[[100, 101]] = freq[[101, 100]]
+    elif kind == "negative frequency":
+        freq[0] = -freq[0]
+    elif kind == "seven points":
+        freq, h = freq[:7], h[:7]
+    elif kind == "cut response":
+        h = h[:-1]
+    elif kind == "text":
+        freq = freq.astype(str)
+    elif kind == "text response":
+        h = h.astype(str)
+    elif kind == "complex frequency":
+        freq = freq + 0j
+    elif kind == "missing values":
+        freq = [None] * FREQ.size
+    return freq, h
+
+
+GARBLED = {
+    "nan in h": "non-finite",
+    "inf in freq": "non-finite",
+    "repeated frequency": "rising",
+    "swapped frequencies": "rising",
+    "negative frequency": "positive",
+    "seven points": "8 points",
+    "cut response": "matching",
+    "text": "non-numeric",
+    "text response": "non-numeric",
+    "complex frequency": "non-numeric",
+    "missing values": "non-numeric",
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_check_response_refuses_garbled_input(kind):
+    print(f"check_response on a sweep with {kind}")
+    with pytest.raises(MeasureError, match=GARBLED[kind]):
+        check_response(*garble_input(kind))
+
+
+def test_check_response_keeps_good_input():
+    print("check_response passes a good sweep through as float and complex arrays")
+    freq, h = check_response(list(FREQ), list(lowpass(1e6, 2.0)))
+    assert freq.dtype == float and h.dtype == complex
+    assert np.array_equal(freq, FREQ) and np.array_equal(h, lowpass(1e6, 2.0))
 
 
 @pytest.mark.parametrize("q", [2.0, 4.0, 0.9])

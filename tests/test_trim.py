@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure.response import MeasureError, bandpass_q, fit_lowpass, ideal
-from trim.search import TrimError, trim_f0, trim_q
+from trim.procedure import TrimResult, check_trimmed
+from trim.search import CodeLawError, TrimError, TrimRangeError, trim_bandwidth, trim_f0, trim_q
 
 FREQ = np.logspace(4, np.log10(2e7), 300)
 
@@ -53,10 +54,10 @@ def test_q_code_from_bandpass_width():
     assert q == pytest.approx(2.0, rel=0.02)
 
 
-@pytest.mark.parametrize("spread", [0.6, 1.6])
-def test_f0_out_of_range_fails(spread):
-    print(f"RC spread {spread} lies beyond the bank")
-    with pytest.raises(TrimError):
+@pytest.mark.parametrize("spread, end", [(0.6, "code 31"), (1.6, "code 0")])
+def test_f0_out_of_range_fails(spread, end):
+    print(f"RC spread {spread} lies beyond {end}")
+    with pytest.raises(TrimRangeError, match=f"beyond {end} "):
         trim_f0(part_f0(spread))
 
 
@@ -68,15 +69,79 @@ def reversed_bits(code):
 def test_swapped_code_order_fails(spread):
     print(f"bank wired with its bits in reverse order, spread {spread}")
     law = part_f0(spread)
-    with pytest.raises(TrimError):
+    with pytest.raises(CodeLawError):
         trim_f0(lambda code: law(reversed_bits(code)))
 
 
 def test_inverted_code_law_fails():
     print("a bank whose resistance falls as the code rises")
     law = part_f0(1.0)
-    with pytest.raises(TrimError):
+    with pytest.raises(CodeLawError):
         trim_f0(lambda code: law(31 - code))
+
+
+def swapped_top_bits(code):
+    return (code & 0b00111) | ((code & 0b01000) << 1) | ((code & 0b10000) >> 1)
+
+
+def test_every_visited_code_is_checked():
+    print("bank with its two top bits swapped: in order around the chosen code, not over the search")
+    law = part_f0(1.15)
+    wired = lambda code: law(swapped_top_bits(code))  # noqa: E731
+    assert wired(6) > wired(7) > 1e6 > wired(8)
+    with pytest.raises(CodeLawError, match="from code 8 .* to code 16 "):
+        trim_f0(wired)
+
+
+def test_flat_code_law_fails():
+    print("a bank that does not reach the figure, as with the F and Q pins swapped")
+    with pytest.raises(CodeLawError, match="does not fall"):
+        trim_f0(lambda code: 1.0e6 * (1 + 1e-6 * code))
+
+
+def bracket_law(low_error, high_error):
+    """A falling law whose codes 12 and 13 lie the given fractions above and below 1.0."""
+    step = {12: 1 + low_error, 13: 1 - high_error}
+    return lambda code: step.get(code, (1 + low_error) * 0.985 ** (code - 12))
+
+
+@pytest.mark.parametrize("low_error, high_error, expected", [(0.004, 0.011, 12), (0.011, 0.004, 13)])
+def test_nearer_code_wins_in_both_orders(low_error, high_error, expected):
+    print(f"code 12 {low_error:+.3f}, code 13 {-high_error:+.3f}: code {expected} is the nearer")
+    law = bracket_law(low_error, high_error)
+    assert trim_f0(lambda code: 1e6 * law(code))[0] == expected
+    assert trim_bandwidth(lambda code: 5e5 * law(code), 5e5)[0] == expected
+    assert trim_q(lambda code: 2.0 / law(code))[0] == expected
+
+
+def test_q_code_from_bandwidth():
+    print("Q trim on the band-pass bandwidth, target f0/2, R1 spread 0.9")
+
+    def measure(code):
+        q = 2.0 * 0.9 * resistance(code)
+        _, f_lo, f_hi = bandpass_q(FREQ, ideal("bp", FREQ, 1e6, q) / (1 + 1j * FREQ / 30e6))
+        return f_hi - f_lo
+
+    code, width, _ = trim_bandwidth(measure, 0.5e6)
+    assert code == min(range(32), key=lambda c: abs(math.log(0.9 * resistance(c))))
+    assert width == pytest.approx(0.5e6, rel=0.01)
+
+
+def trimmed(f0, q):
+    return TrimResult(fcode=14, qcode=15, f0_start=f0, bandwidth_target=f0 / 2, f0=f0, q=q, bandwidth=f0 / q, sweeps=12)
+
+
+@pytest.mark.parametrize("f0, q", [(1.021e6, 2.0), (0.979e6, 2.0), (1.0e6, 2.21), (1.0e6, 1.79)])
+def test_trimmed_outside_limits_fails(f0, q):
+    print(f"trimmed f0 {f0 / 1e3:g} kHz, Q {q}")
+    with pytest.raises(TrimRangeError, match="trimmed"):
+        check_trimmed(trimmed(f0, q))
+
+
+@pytest.mark.parametrize("f0, q", [(1.019e6, 1.81), (0.981e6, 2.19)])
+def test_trimmed_inside_limits_passes(f0, q):
+    print(f"trimmed f0 {f0 / 1e3:g} kHz, Q {q}")
+    check_trimmed(trimmed(f0, q))
 
 
 def test_garbled_sweep_fails():

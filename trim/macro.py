@@ -6,7 +6,8 @@ from pathlib import Path
 from measure.response import bandpass_q, fit_lowpass
 
 from .engine import Ngspice, SimulationError
-from .search import trim_f0, trim_q
+from .procedure import F_TARGET, Q_TARGET, TRIM_SUPPLY, TRIM_TEMP, trim_die
+from .tester import MacroTester
 
 ROOT = Path(__file__).resolve().parents[1]
 MODE_PINS = {
@@ -16,8 +17,6 @@ MODE_PINS = {
     "bs": dict(sel1=1, sel2=0, sel3=1, neg2=0),
     "ap": dict(sel1=1, sel2=1, sel3=1, neg2=1),
 }
-TRIM_SUPPLY = 3.3
-TRIM_TEMP = 27.0
 
 
 def single_definitions(netlist, run_dir):
@@ -122,12 +121,10 @@ class Macro:
         return q, f_hi - f_lo
 
 
-def production_trim(macro, f_target=1.0e6, q_target=2.0):
-    """Trim at 3.3 V and 27 C: the f0 code first at mid Q code, then the Q code."""
-    macro.set(vsup=TRIM_SUPPLY, temp=TRIM_TEMP)
-    fcode, f0, _ = trim_f0(lambda code: macro.f0(code, 15), f_target)
-    qcode, q, _ = trim_q(lambda code: macro.bandpass(fcode, code)[0], q_target)
-    return fcode, qcode
+def production_trim(macro, f_target=F_TARGET, q_target=Q_TARGET):
+    """Trim at 3.3 V and 27 C exactly as python3 -m trim does; returns the F and Q codes."""
+    result = trim_die(MacroTester(macro, TRIM_SUPPLY, TRIM_TEMP), f_target, q_target)
+    return result.fcode, result.qcode
 
 
 def trim_then_hold(macro):
