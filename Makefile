@@ -108,11 +108,11 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each whole
-signoff: netlist layout
+signoff: netlist layout model
 	@set -e; for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config; done
 
 # Everything that CI runs
-check: netlist layout test rules signoff
+check: netlist layout model test rules signoff
 
 pending:
 	@cat signoff/pending
