@@ -94,7 +94,7 @@ trim-yield: netlist layout model
 # Runs and plots of the datasheet; reads build/trim-yield, so run make trim-yield first
 datasheet: netlist layout
 	rm -rf build/datasheet
-	signoff sim $(CONFIG) fcode psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners
+	signoff sim $(CONFIG) fcode psrr idd --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners
 	signoff sim $(CONFIG) noise function --corner tt --samples 0 --out build/datasheet/tt
 	$(PYTHON) doc/plot_responses.py build/datasheet/tt/spec/function/tt doc/responses_tt.png \
 	  "Five responses at tt, codes 15/15 (extracted core, make datasheet)"

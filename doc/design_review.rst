@@ -208,8 +208,11 @@ other blocks from their schematics (make check).
      - moderate
      - The specification asks for two planted circuit faults, one of which moves a
        figure of the model. Both planted faults were in the control logic.
-     - Not built in this work.
-     - signoff/pending, under fault-circuit and fault-model.
+     - Two slips in transistor cells that are simulated from their schematics: the op
+       amp's Miller capacitor drawn at a tenth of its value, and the drain of the bias
+       cell's start-up kick device on the wrong node (see DR12).
+     - The [[fault]] entries of signoff/gunbiq.toml, each of which must fail its row
+       (make check).
    * - FR5
      - moderate
      - The dvcc bench fed IB from an ideal 10 uA, while the bias cell gives 7.5 uA at
@@ -233,23 +236,35 @@ other blocks from their schematics (make check).
      - serious
      - A circuit fault planted in the DVCC+ schematic changes no simulated figure once
        the cell is drawn, and a gain slip of a few percent is absorbed by the trim.
-     - The circuit faults are not built yet. They must be planted where the
-       simulation reads them (the layout script with a build step, or a block still
-       simulated from its schematic) and aimed at a row that the slip breaks.
-     - signoff/pending (fault-circuit, fault-model).
+     - Both circuit faults are planted in cells simulated from their schematics, with
+       the build step make schematics netlist, and each aims at a short bench whose row
+       the slip really breaks. The op amp's Miller capacitor at a tenth of its value
+       (tests/cases/opamp_miller_cap_tenth.patch) drops the buffer's phase margin and
+       moves the buffer pole that the model takes from the loop bench. The start-up
+       kick device with its drain on vn (tests/cases/bias_startup_kick_on_vn.patch)
+       leaves the reference at zero current.
+     - Faults on spec:loop_pm and spec:startup_current (make check). In a patched
+       copy, loop_pm reads 11.3 to 16.0 deg against 66.8 deg at worst unpatched,
+       the model bench's buffer pole moves from 30.7 to 98.7 MHz at tt, and iref_ua
+       reads under 2e-5 uA on both ramps at every corner (signoff sim in the copy).
    * - DR13
      - serious
      - A model cell named dvcc or opamp is hidden by the transistor cell of the same
        name, so model_f0 would read 0.00 %.
-     - The trim simulator already stops on a redefined subcircuit. The model, with
-       cells of its own names, is not built yet.
-     - tests/test_engine.py; row model_f0 stands in signoff/pending.
+     - The model cells are dvcc_beh and obuf_beh, and the simulator stops on a
+       redefined subcircuit. The model bench scales alpha of DVCC1 by 0.97 and fails
+       unless the model's f0 moves by -1.51 % within 0.3 %.
+     - tests/test_engine.py, tests/test_model.py; model bench, row model_f0
+       (make check).
    * - DR14
      - moderate
      - The dvcc bench biased the conveyor with an ideal 10 uA (the same case as FR5).
      - The dvcc bench takes IB from the bias cell. signoff/dvcc.toml, which judges
-       the drawn cell alone, sinks IB at the bias cell's value at each corner.
-     - dvcc bench (make blocks) and signoff/dvcc.toml (alpha, extracted).
+       the drawn cell alone, sinks IB at the bias cell's value at each corner. The
+       model bench runs the same dvcc bench deck at the corner of its run and takes
+       every conveyor parameter from it.
+     - dvcc bench (make blocks), signoff/dvcc.toml (alpha, extracted) and the model
+       bench (model_f0, make check).
    * - DR15
      - moderate
      - The four DVCC+ input devices have their bodies on their own sources, so one

@@ -93,8 +93,9 @@ def main():
     save(figure, args.out / "datasheet_psrr.png")
 
     # Plot the trimmed f0 of the model dice
+    # Leave out the two corner dice, numbered 0 and below
     with open(args.dice, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+        rows = [row for row in csv.DictReader(handle) if int(row["die"]) > 0]
     if not rows:
         sys.exit(f"plot_datasheet: {args.dice} holds no dice")
     untrimmed = np.array([float(row["f0_untrimmed_hz"]) for row in rows]) / 1e3

@@ -46,10 +46,7 @@ class ModelDie(Macro):
             raise ModelError(f"the model die has no {mode} input")
         self.set(fcode=fcode, qcode=qcode, lp=int(mode == "lp"), bp=int(mode == "bp"))
         self.sweeps += 1
-        result = self.sim.ac("v(vout)", 1e4, 20e6, 50)
-        # drop the plot, since thousands of kept plots slow every later command
-        self.sim.command("destroy all")
-        return result
+        return self.sim.ac("v(vout)", 1e4, 20e6, 50)
 
 
 def run_log(folder, bench, corner):

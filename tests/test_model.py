@@ -118,3 +118,52 @@ def test_parameter_lines_name_each_conveyor():
     assert f".param d1_alpha={one['alpha']:.6g}" in lines
     assert ".param d2_alpha=0.5" in lines
     assert lines[-1] == ".param obuf_pole=3e+07"
+
+
+CORNERS = {
+    "tt": dict(conveyor(BENCH), obuf_pole=30e6),
+    "ss_cold": dict(conveyor(dict(BENCH, alpha_ph_mhz=[55.0])), obuf_pole=26e6),
+    "ff_hot": dict(conveyor(dict(BENCH, alpha_ph_mhz=[85.0])), obuf_pole=36e6),
+}
+
+
+def test_corner_dice_sit_on_their_corners():
+    print("corner dice of the yield run")
+    from model.trim_yield import extreme
+
+    position, slow = extreme(CORNERS, -3.0, 1.1)
+    assert position == -3.0
+    assert slow["d1_alpha_pole"] == pytest.approx(55e6) and slow["d2_alpha_pole"] == pytest.approx(55e6)
+    assert slow["obuf_pole"] == 26e6 and slow["rfactor"] == 1.1 and slow["dc2"] == 0.0
+    _, fast = extreme(CORNERS, 3.0, 0.9)
+    assert fast["d1_alpha_pole"] == pytest.approx(85e6) and fast["cfactor"] == 0.9
+
+
+class FixedDraws:
+    """A generator that returns the same normal value every time."""
+
+    def __init__(self, value):
+        self.value = value
+
+    def standard_normal(self):
+        return self.value
+
+
+@pytest.mark.parametrize("value, pole", [(-1.5, 61.3e6), (1.5, 76.3e6)])
+def test_drawn_die_moves_toward_its_corner(value, pole):
+    print(f"process position {value}, no mismatch")
+    from model.trim_yield import draw
+
+    sigma = {name: 0.0 for name in CORNERS["tt"] if name != "obuf_pole"}
+    position, die = draw(FixedDraws(value), CORNERS, sigma)
+    assert position == value
+    assert die["d1_alpha_pole"] == pytest.approx(pole)
+    assert die["rfactor"] == pytest.approx(1 + value * 0.1 / 3)
+
+
+def test_missing_run_fails(tmp_path):
+    print("yield run without its dvcc runs")
+    from model.trim_yield import run_log
+
+    with pytest.raises(ModelError, match="expected one dvcc run"):
+        run_log(tmp_path, "dvcc", "tt")

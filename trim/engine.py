@@ -139,13 +139,24 @@ class Ngspice:
         h = self.vector(node)
         if np.iscomplexobj(h) is False:
             h = h.astype(complex)
+        self.drop_plots()
         return freq, h
 
     def tran(self, step, stop, nodes):
         """Transient from 0 to stop; returns time and one array per node."""
         self.command(f"tran {step:g} {stop:g} 0 {step:g}")
         time = np.real(self.vector("time"))
-        return time, [np.real(self.vector(node)) for node in nodes]
+        traces = [np.real(self.vector(node)) for node in nodes]
+        self.drop_plots()
+        return time, traces
+
+    def drop_plots(self):
+        """Free every plot once its vectors are copied.
+
+        ngspice keeps each analysis with every node of the macro, so a trim search of
+        two dozen sweeps grew to 2.5 GB and was killed when several ran at once.
+        """
+        self.command("destroy all")
 
     def close(self):
         self.log.flush()

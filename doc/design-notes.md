@@ -152,3 +152,39 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   stopped on ngspice's redefinition warning. The trim deck now includes a copy of the
   netlist that keeps one copy of a subcircuit repeated word for word, and still stops on
   two different definitions of one name.
+
+## Model and production trim
+
+- The model deck stopped while loading with "Undefined parameter [pi]". The netlist
+  parser of ngspice knows no pi, so the buffer's lag capacitor in model/gunbiq_model.spice
+  and model/yield_die.sp is written with 0.159155, which is 1/(2 pi).
+- The model bench's own runs of the dvcc and loop decks used more than one thread (164 %
+  CPU for one ngspice). The loop deck sets no thread count and a plain ngspice run gets
+  none from the sign-off. The bench now writes its init file with `set num_threads=1`.
+- The dvcc bench reads alpha and beta at the X pin, behind rX, into the 15.9 kohm of R2.
+  Taken as they are, the element's own rX would count that drop twice (0.37 %). The model
+  takes alpha and beta before rX, scaled by 1 + rX/15.9 kohm.
+- A single pole can't give both figures that the dvcc bench reads for alpha. At tt it falls
+  by 3 dB at 169 MHz, but its phase at 1 MHz equals that of a 67.6 MHz pole, because the X
+  follower has a complex pole pair near 150 MHz with excess phase below it (two real poles
+  can't fit both either). The filter sees the conveyor only from 0.3 to 3 MHz, where alpha
+  is flat to 0.06 % and its lag grows linearly, so the model's pole is the equivalent pole
+  from the phase at f0. The band-pass Q of the model then lies within 0.9 % of the
+  transistors' at every corner (model bench, `signoff sim ... model --corner
+  tt,ss_cold,ff_hot`).
+- The first trim-yield run slowed from 35 s to 2.5 minutes for each 50 dice and took about
+  20 minutes in all. ngspice kept the plot of every AC sweep. The model die now destroys
+  each plot once its response is read, and the 502 dice of `make trim-yield` take 48 s
+  with the same codes.
+- The first start-up slip tried for a planted fault (the gate of XMS2 on vp) only disabled
+  the start-up branch. The reference then started by itself at tt, stayed at zero at
+  ss_cold, and at ff_hot the slow-ramp run stopped with "timestep too small", which is no
+  catch. The planted slip puts the drain of XMS1 on vn instead, and the reference stays
+  near zero current at every corner on both ramps. The beta multiplier starts only
+  through its start-up branch, as designed.
+- In the first make check of the model and the trim tool, five of the ten mismatch runs
+  of the trim bench were killed (exit -9) while a 30-sample trim-sweep shared the
+  machine. The kernel's OOM killer took them at 2.3 to 2.6 GB each, because ngspice kept
+  every node of every AC sweep and transient of the macro. The simulator wrapper now
+  destroys each plot once it has copied the vectors it returns. One trim of a die
+  (python3 -m trim macro at tt, 11 sweeps) then peaks at 193 MB.
