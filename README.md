@@ -56,8 +56,8 @@ none of the drawn blocks.
 
 The row figures come from `signoff run signoff/gunbiq.toml`, the run of `make check`, at tt,
 ss_cold (ss, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 3.6 V, 85 C, bcs passives), with
-10 fixed-seed mismatch samples at tt. Its verdict is SIGNOFF PASS, every row met but the two stretch rows, which gate nothing. thd_f0 is the project's
-own row.
+10 fixed-seed mismatch samples at tt. Its verdict is SIGNOFF PASS, with every row met but
+the two stretch rows, which gate nothing. thd_f0 is the project's own row.
 
 | row | limit | worst figure | worst at | view | run |
 |---|---|---|---|---|---|
