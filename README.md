@@ -161,8 +161,9 @@ of `make datasheet` (extracted core); they need matplotlib, which CI does not in
 
 ## Using the project
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python module, the IHP
-SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `signoff` is a required
+The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python module, OpenVAF,
+the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for the
+plots), and `signoff`, the project's sign-off command. `signoff` is a required
 tool: its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending.
 
@@ -178,9 +179,9 @@ Run the tests:
 make check
 ```
 
-`make check` netlists the xschem leaves, draws the core with Magic, runs the unit tests
-and layout/rules.py, and then runs `signoff run`, whole, on every configuration in signoff/
-(gunbiq, dvcc, cfilt and rbank_f0). CI (.ci/run) installs what it uses, runs `make check`
+`make check` netlists the xschem leaves, draws the core with Magic, compiles the model, runs
+the unit tests and layout/rules.py, and then runs `signoff run`, whole, on every
+configuration in signoff/ (gunbiq, dvcc, cfilt and rbank_f0). CI (.ci/run) installs what it uses, runs `make check`
 and `make blocks`, and prints signoff/pending. On a fresh clone with an empty HOME it took
 1268 s on this 8-core machine, of which the macro's sign-off took about 19 minutes, and gave
 the same row figures as the table above.
