@@ -126,10 +126,11 @@ the run of the datasheet's benches at the same corners.
 |---|---|---|---|---|---|---|---|
 | f0 before trim | codes 15/15, 3.3 V, 27 C | 819.7 | 978.5 | 1188.4 | kHz | extracted core | trim bench, make check |
 | f0 after trim | 3.0 to 3.6 V, 27 C | 992.2 | 994.6 | 1000.1 | kHz | extracted core | trim bench, make check |
-| f0 after trim, mismatch | MISMATCH_CONDITION | MISMATCH_F0 | kHz | extracted core | MISMATCH_RUN |
+| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 991.3 | | 1009.8 | kHz | extracted core | trim bench, make trim-sweep |
 | F code found | 3.3 V, 27 C | 4 | 14 | 27 | | extracted core | trim bench, make check |
 | band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.968 | 1.976 | 1.981 | | extracted core | model bench, make check |
 | band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.996 | 2.010 | 2.011 | | extracted core | trim bench, make check |
+| band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.984 | | 2.016 | | extracted core | trim bench, make trim-sweep |
 | Q code found | 3.3 V, 27 C | 3 | 15 | 30 | | extracted core | trim bench, make check |
 | f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.08 | | +0.90 | % | extracted core | drift bench, make check |
 | rail rejection at 100 kHz | low-pass, codes 15/15 | 76.7 | 77.6 | 78.3 | dB | extracted core | psrr bench, make check |
