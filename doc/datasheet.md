@@ -88,8 +88,8 @@ AGND end, each bypassed by a transmission gate while its bit is low. A bypassed 
 keeps about 0.047 of its resistance in its switch. With Ru the unit resistance, the code
 laws are
 
-- R2 = R3 = Ru (43 + F + 0.047 (31 - F)), 15.9 kohm at F = 15, so f0 falls by about 1.7 %
-  for each step of F,
+- R2 = R3 = Ru (43 + F + 0.047 (31 - F)), 15.9 kohm at F = 15, so each step of F lowers
+  f0 by 1.28 to 2.09 % at every corner (fcode bench, make datasheet, extracted core),
 - R1 = Ru (90 + 2 Q + 0.094 (31 - Q)), 32.8 kohm at Q = 15, so the bandwidth falls and
   the band-pass Q rises by about 1.7 % for each step of Q.
 
@@ -105,8 +105,8 @@ Trim each die at 3.3 V and 27 C:
    outside its limits.
 
 `python3 -m trim` runs this procedure on recorded sweeps or on the transistor macro (see
-the README). It took 11 AC sweeps for the typical die (python3 -m trim macro at tt). R1 leaves f0
-nearly where it is: over all 32 Q codes f0 moves by 0.04 to 0.08 %, while over all 32 F
+the README). It took 11 AC sweeps for the typical die (python3 -m trim macro at tt).
+R1 leaves f0 nearly where it is: over all 32 Q codes f0 moves by 0.04 to 0.08 %, while over all 32 F
 codes the bandwidth moves by 2.2 to 3.0 % (trim bench, make check, extracted core).
 
 ![f0 over the F code](datasheet_fcode.png)
