@@ -46,10 +46,10 @@ def main():
     print("model macro")
     model = ModelMacro(run_dir / "model", header, netlist, (element, element), pole)
     model.set(vsup=supply, temp=temp)
+    f0_model = {code: model.f0(code, Q_CODE) for code in F_CODES}
     for code in F_CODES:
-        f0_model = model.f0(code, Q_CODE)
-        deviation = 100 * (f0_model / f0_transistor[code] - 1)
-        print(f"fcode {code}: f0 transistors {f0_transistor[code] / 1e3:.2f} kHz, model {f0_model / 1e3:.2f} kHz")
+        deviation = 100 * (f0_model[code] / f0_transistor[code] - 1)
+        print(f"fcode {code}: f0 transistors {f0_transistor[code] / 1e3:.2f} kHz, model {f0_model[code] / 1e3:.2f} kHz")
         print(f"f0_dev_pct = {deviation:.3f}")
         print(f"f0_err_pct = {abs(deviation):.3f}")
     q_model = model.bandpass(15, Q_CODE)[0]
@@ -58,9 +58,8 @@ def main():
     print(f"q_dev_pct = {100 * (q_model / q_transistor - 1):.3f}")
 
     # Scale alpha of DVCC1 and check that the model's f0 follows
-    base = model.f0(15, Q_CODE)
     model.set(d1_alpha=f"{element['alpha'] * ALPHA_SCALE:.6g}")
-    shift = 100 * (model.f0(15, Q_CODE) / base - 1)
+    shift = 100 * (model.f0(15, Q_CODE) / f0_model[15] - 1)
     print(f"alpha1_shift_pct = {shift:.3f}")
     if abs(shift - ALPHA_SHIFT_PCT) > ALPHA_SHIFT_TOLERANCE_PCT:
         raise ModelError(f"alpha1 scaled by {ALPHA_SCALE} moved the model's f0 by {shift:.3f}%, "

@@ -21,19 +21,14 @@ def main():
     fcode, qcode = trim_then_hold(macro)
     for mode, pins in MODE_PINS.items():
         macro.set(fcode=fcode, qcode=qcode, **pins)
-        macro.sim.command("noise v(vout) vsrc dec 20 1k 1meg")
-        total = float(abs(macro.sim.vector("onoise_total")[0]))
+        freq, density, total = macro.sim.noise("v(vout)", "vsrc", 1e3, 1e6)
         if not math.isfinite(total) or total <= 0:
             print(f"noise in {mode} is not a positive number: {total}")
             sys.exit(1)
         print(f"mode {mode}")
         print(f"vn_uvrms = {total * 1e6:.2f}")
 
-        # Keep the density, which sits in the plot made just before the integrated one
-        plot = macro.sim.lib.ngSpice_CurPlot().decode()
-        spectrum = f"noise{int(plot.removeprefix('noise')) - 1}"
-        freq = np.real(macro.sim.vector(f"{spectrum}.frequency"))
-        density = np.abs(macro.sim.vector(f"{spectrum}.onoise_spectrum"))
+        # Keep the density for the datasheet
         np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / f"noise_{mode}.txt", np.column_stack([freq, density]))
         print(f"vn_100k_nv = {np.interp(5.0, np.log10(freq), density) * 1e9:.1f}")
 

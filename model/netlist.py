@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-from trim.engine import Ngspice
 from trim.macro import Macro, single_definitions
 
 from .params import ModelError
@@ -12,6 +11,13 @@ OSDI = ROOT / "build" / "model" / "dvcc.osdi"
 ELEMENT_PARAMETERS = ("alpha", "beta", "alpha_pole", "beta_pole", "gamma", "gamma_zero",
                       "gamma_pole", "rx", "rz", "cy1", "cy2", "cz")
 CONVEYORS = {"xdvcc1": "d1", "xdvcc2": "d2"}
+
+
+def load_model():
+    """The ngspice command that loads the compiled conveyor, refusing a missing build."""
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing (make model)")
+    return f"osdi {OSDI}"
 
 
 def model_top(run_dir, source=ROOT / "cells" / "gunbiq.spice"):
@@ -81,13 +87,7 @@ class ModelMacro(Macro):
     """The model macro as a trim target: the same sweeps as the transistor macro."""
 
     def __init__(self, run_dir, header, netlist, conveyors, obuf_pole):
-        if not OSDI.is_file():
-            raise ModelError(f"{OSDI} is missing (make model)")
+        command = load_model()
         run_dir = Path(run_dir)
         run_dir.mkdir(parents=True, exist_ok=True)
-        self.sim = Ngspice(run_dir / "ngspice.log")
-        self.sim.command(f"osdi {OSDI}")
-        self.sim.load(write_model_deck(run_dir, header, netlist, conveyors, obuf_pole))
-        self.temp = None
-        self.state = {}
-        self.sweeps = 0
+        self.start(run_dir, write_model_deck(run_dir, header, netlist, conveyors, obuf_pole), [command])

@@ -11,9 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.response import MeasureError  # noqa: E402
-from model.netlist import ELEMENT_PARAMETERS, OSDI  # noqa: E402
+from model.netlist import ELEMENT_PARAMETERS, load_model  # noqa: E402
 from model.params import ModelError, buffer_pole, conveyor, figures_of  # noqa: E402
-from trim.engine import Ngspice  # noqa: E402
 from trim.macro import Macro  # noqa: E402
 from trim.procedure import check_trimmed, trim_die  # noqa: E402
 from trim.search import CODE_MAX, TrimError  # noqa: E402
@@ -32,14 +31,7 @@ class ModelDie(Macro):
     """One model die with plain passives, its figures set by alterparam."""
 
     def __init__(self, run_dir):
-        if not OSDI.is_file():
-            raise ModelError(f"{OSDI} is missing (make model)")
-        self.sim = Ngspice(Path(run_dir) / "ngspice.log")
-        self.sim.command(f"osdi {OSDI}")
-        self.sim.load(ROOT / "model" / "yield_die.sp")
-        self.temp = None
-        self.state = {}
-        self.sweeps = 0
+        self.start(run_dir, ROOT / "model" / "yield_die.sp", [load_model()])
 
     def sweep(self, mode, fcode, qcode):
         if mode not in ("lp", "bp"):

@@ -150,6 +150,22 @@ class Ngspice:
         self.drop_plots()
         return time, traces
 
+    def noise(self, output, source, start, stop, points_per_decade=20):
+        """One .noise sweep: frequency, output density in V/rtHz and the integrated total in V."""
+        self.command(f"noise {output} {source} dec {points_per_decade} {start:g} {stop:g}")
+        total = float(abs(self.vector("onoise_total")[0]))
+
+        # ngspice puts the spectrum in the plot made just before the integrated one
+        plot = self.lib.ngSpice_CurPlot().decode()
+        number = plot.removeprefix("noise")
+        if not number.isdigit():
+            raise SimulationError(f"noise left the plot {plot!r}, not an integrated noise plot")
+        spectrum = f"noise{int(number) - 1}"
+        freq = np.real(self.vector(f"{spectrum}.frequency"))
+        density = np.abs(self.vector(f"{spectrum}.onoise_spectrum"))
+        self.drop_plots()
+        return freq, density, total
+
     def drop_plots(self):
         """Free every plot once its vectors are copied.
 

@@ -70,10 +70,15 @@ class Macro:
     """Codes, mode, supply and temperature of one loaded macro; each sweep returns a figure."""
 
     def __init__(self, run_dir, header, netlist):
-        run_dir = Path(run_dir)
-        self.sim = Ngspice(run_dir / "ngspice.log")
+        self.start(run_dir, write_deck(run_dir, header, netlist))
+
+    def start(self, run_dir, deck, commands=()):
+        """Load a deck into the shared ngspice after the given commands, with nothing altered yet."""
+        self.sim = Ngspice(Path(run_dir) / "ngspice.log")
         self.sim.command(f"setcs sourcepath = ( {ROOT} )")
-        self.sim.load(write_deck(run_dir, header, netlist))
+        for text in commands:
+            self.sim.command(text)
+        self.sim.load(deck)
         self.temp = None
         self.state = {}
         self.sweeps = 0
