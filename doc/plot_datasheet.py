@@ -40,6 +40,16 @@ def fcode_law(root):
     return laws
 
 
+def finish(figure, axis, xlabel, ylabel, title, path):
+    """Label, grid and legend of a one-axis plot, then save it."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
@@ -60,24 +70,16 @@ def main():
     for corner, law in fcode_law(args.corners).items():
         axis.plot(law[:, 0], law[:, 1], marker=".", label=corner)
     axis.axhspan(980, 1020, color="green", alpha=0.15, label="980 to 1020 kHz")
-    axis.set_xlabel("F code")
-    axis.set_ylabel("low-pass f0 (kHz)")
-    axis.set_title("f0 over the F code at Q code 15, 3.3 V and 27 C (extracted core)", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, args.out / "datasheet_fcode.png")
+    finish(figure, axis, "F code", "low-pass f0 (kHz)",
+           "f0 over the F code at Q code 15, 3.3 V and 27 C (extracted core)", args.out / "datasheet_fcode.png")
 
     # Plot the output noise density in each mode
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for mode, label in MODES.items():
         data = read_columns(run_folder(args.typical, "noise", "tt") / f"noise_{mode}.txt", 2)
         axis.loglog(data[:, 0], data[:, 1] * 1e9, label=label)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Output noise density, trimmed, tt (extracted core)", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, args.out / "datasheet_noise.png")
+    finish(figure, axis, "frequency (Hz)", "output noise (nV/rtHz)",
+           "Output noise density, trimmed, tt (extracted core)", args.out / "datasheet_noise.png")
 
     # Plot the rail rejection against frequency
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -85,15 +87,10 @@ def main():
         freq, h = read_ac(run_folder(args.corners, "psrr", corner) / "psrr_curve.txt")
         axis.semilogx(freq, -20 * np.log10(np.abs(h)), label=corner)
     axis.axhline(40, color="grey", linestyle="--", linewidth=1)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.set_title("Rail rejection, low-pass mode, codes 15/15 (extracted core)", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, args.out / "datasheet_psrr.png")
+    finish(figure, axis, "frequency (Hz)", "PSRR (dB)",
+           "Rail rejection, low-pass mode, codes 15/15 (extracted core)", args.out / "datasheet_psrr.png")
 
-    # Plot the trimmed f0 of the model dice
-    # Leave out the two corner dice, numbered 0 and below
+    # Plot the model dice, leaving out the two corner dice (numbered 0 and below)
     with open(args.dice, newline="") as handle:
         rows = [row for row in csv.DictReader(handle) if int(row["die"]) > 0]
     if not rows:
