@@ -1,4 +1,4 @@
-Gunbiq supply current after power-up, all-pass mode
+Gunbiq supply current after power-up, all-pass mode with every pin high
 .include cells/gunbiq.spice
 .include benches/harness.spice
 
@@ -19,11 +19,13 @@ cload vout 0 5p
 save i(vi_bias) i(vi_agnd) i(vi_ctl) i(vi_dvcc1) i(vi_dvcc2) i(vi_obuf) i(vi_apinv)
 + i(vsel1) i(vsel2) i(vsel3) i(vneg2) i(vf0) i(vf1) i(vf2) i(vf3) i(vf4) i(vq0) i(vq1) i(vq2) i(vq3) i(vq4)
 
-* all-pass: every mode pin high
+* all-pass with every trim pin high too, so that every pull-down draws
 alterparam sel1=1
 alterparam sel2=1
 alterparam sel3=1
 alterparam neg2=1
+alterparam fcode=31
+alterparam qcode=31
 reset
 tran 10n 40u 0 20n uic
 
