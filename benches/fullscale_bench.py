@@ -26,54 +26,68 @@ WATCHED = {
 }
 INSTANCES = (("xdvcc1", "dvcc"), ("xdvcc2", "dvcc"), ("xobuf", "opamp"), ("xagnd", "agnd"))
 SAMPLES_PER_CYCLE = 48
-
-
-def core_nets():
-    """Nets on the ports of each watched instance, and the core's own ports, from the top level."""
-    text = (Path(__file__).resolve().parents[1] / "cells" / "gunbiq.spice").read_text()
-    lines = [line.split() for line in re.sub(r"\n\+", " ", text).lower().splitlines()]
-    core = next(words[2:] for words in lines if words[:2] == [".subckt", "gunbiq_core"])
-    names = {i for i, _ in INSTANCES}
-    return {words[0]: words[1:-1] for words in lines if words and words[0] in names}, set(core)
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def subcircuits(netlist):
-    """Ports and MOS instances (terminals, model, sizes) of every subcircuit in the netlist."""
+    """Ports, MOS devices (terminals, model, sizes) and subcircuit instances of every subcircuit."""
     found = {}
     current = None
     for line in re.sub(r"\n\+", " ", Path(netlist).read_text()).splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            current = found.setdefault(words[1].lower(), {"ports": [w.lower() for w in words[2:] if "=" not in w], "mos": {}})
-        elif words[0].lower().startswith(".ends"):
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            current = found.setdefault(words[1].lower(), {"ports": ports, "mos": {}, "inst": {}})
+        elif head.startswith(".ends"):
             current = None
         elif current is not None and len(words) > 5 and words[5].startswith("sg13_hv_"):
-            current["mos"][words[0].lower()] = ([w.lower() for w in words[1:5]], words[5], " ".join(words[6:]))
+            current["mos"][head] = ([w.lower() for w in words[1:5]], words[5], " ".join(words[6:]))
+        elif current is not None and head.startswith("x"):
+            plain = [w.lower() for w in words[1:] if "=" not in w]
+            current["inst"][head] = (plain[:-1], plain[-1])
     return found
 
 
-def top_net(net, core_ports):
-    """A core net as the bench names it: supplies are the rail, the core's ports are the bench's pins."""
-    if net.startswith("vdd_"):
-        return "vdda"
-    if net == "vssa":
-        return "0"
-    return net if net in core_ports else f"xdut.xcore.{net}"
+def cell_library():
+    """Every subcircuit of the top level, the hand-written cells and the schematic leaves.
+
+    MOS sizes come from the schematic netlists, because an extracted cell renumbers its
+    devices. Its nets keep their schematic names, so the terminal voltages are still read
+    from the view that was simulated.
+    """
+    cells = {}
+    for netlist in [ROOT / "cells" / "gunbiq.spice", ROOT / "cells" / "apinv.spice", *sorted((ROOT / "build" / "netlist").glob("*.spice"))]:
+        cells.update(subcircuits(netlist))
+    return cells
 
 
-def watched_devices(netlist):
+def bench_nets(cells, path):
+    """Map from the port names of the cell at a dotted instance path below the core to bench nets."""
+    core = cells["gunbiq_core"]
+    nets = {}
+    for port in core["ports"]:
+        nets[port] = "vdda" if port.startswith("vdd_") else "0" if port == "vssa" else port
+    cell, prefix = core, "xdut.xcore"
+    for name in path.split("."):
+        connected, child = cell["inst"][name]
+        nets = {port: nets.get(net, f"{prefix}.{net}") for port, net in zip(cells[child]["ports"], connected)}
+        cell, prefix = cells[child], f"{prefix}.{name}"
+    return nets, prefix
+
+
+def watched_devices():
     """(label, model, sizes, [d, g, s, b] bench nets) of every watched device."""
-    cells = subcircuits(netlist)
-    ports, core_ports = core_nets()
+    cells = cell_library()
     devices = []
     for instance, cell in INSTANCES:
-        mapping = dict(zip(cells[cell]["ports"], ports[instance]))
+        mapping, prefix = bench_nets(cells, instance)
         for group, names in WATCHED[cell].items():
             for name in names:
                 terminals, model, sizes = cells[cell]["mos"][name]
-                nets = [top_net(mapping[t], core_ports) if t in mapping else f"xdut.xcore.{instance}.{t}" for t in terminals]
+                nets = [mapping.get(t, f"{prefix}.{t}") for t in terminals]
                 devices.append((f"{instance}.{group}", name, model, sizes, nets))
     return devices
 
@@ -107,7 +121,7 @@ def saturation_margins(sim, devices, bias):
 def main():
     macro = signoff_macro()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    devices = watched_devices(os.environ["SIGNOFF_NETLIST"])
+    devices = watched_devices()
     nets = sorted({net for *_, four in devices for net in four if net != "0"})
 
     # Trim as production does, then find the part's own f0 at the corner
