@@ -188,3 +188,66 @@ Each design failure met while building Gunbiq, with its cause and the fix.
   every node of every AC sweep and transient of the macro. The simulator wrapper now
   destroys each plot once it has copied the vectors it returns. One trim of a die
   (python3 -m trim macro at tt, 11 sweeps) then peaks at 193 MB.
+
+## Revision B: the conveyor's X stage
+
+Revision B asked for at least 50 mV of VDS - VDSAT on every MOS of the X stage, the Z copy
+and the mirror with a 400 mVpp tone at the trimmed f0, and for the output noise to fall from
+194.4 to at most 180 uVrms, with the X stage kept class A. Three attempts were run on the
+DVCC+ schematic in the macro (fullscale bench of the crossings configuration, dvcc and step
+benches, and the noise bench's trim followed by a split of the integrated noise by device).
+None met both aims, so the conveyor is still revision A and these two items stand in
+signoff/pending.
+
+- Revision A at the low peak of X in LP (`signoff sim crossings/crossings.toml fullscale
+  --corner ff_hot,ss_cold --schematic`): XMNXC -93 mV and XMNX +103 mV, XMNZC -116 mV and
+  XMNZ +130 mV at ff_hot; XMNX -13 mV and the mirror XML1/XML2 +9 mV at ss_cold.
+- The noise split at ff_hot in HP (codes 27/30, schematic, 195.3 uVrms): DVCC1 66.7 % of the
+  output noise power, of which XMNX and XMNZ 20.0 % (79 % of it flicker), XRNX and XRNZ
+  15.2 %, XML1 and XML2 12.1 % (49 % flicker), XRPX and XRPZ 6.3 %, XMPX and XMPZ 4.6 %,
+  the input devices 3.6 %; DVCC2 23.6 %, the output buffer 3.2 %, the AGND buffer 3.1 %, the
+  banks 3.2 %.
+- Attempt 1, no NMOS cascodes in the X stage and the Z copy. Drivers of 96u/1u with 4.6 kohm
+  of degeneration: rZ 0.66 to 0.84 Mohm, the alpha pole 44 to 61 MHz, follower overshoot up
+  to 13.2 %, and the Q target beyond the R1 bank at ff_hot. Drivers of 192u/2u with 2.34
+  kohm: every X and Z device kept 169 to 257 mV and the noise fell to 168.9 uVrms, but THD at
+  the trimmed f0 read -43.9 dB at tt and -45.0 dB at ff_hot in LP (row thd_f0, -46 dB), since
+  the uncascoded Z copy makes rZ nonlinear (0.85 to 1.03 Mohm).
+- Attempt 2, cascoded, wider and less degenerated. The slack is the sum of the driver's and
+  the cascode's margin with X held at 0.51 V by a static 0.49 V step on Y1 into 15.9 kohm
+  (an operating-point deck of the DVCC+ with the bias cell). It is -71 mV at ff_hot in
+  revision A. Drivers of 192u/0.5u under 384u cascodes with 2.08 kohm gave +42 mV, and
+  192u cascodes with 1.5 kohm +83 mV, but the overshoot rose to 15 to 28 %, and with 1.5 kohm
+  the noise stayed at 192.5 uVrms (codes 27/28), because the degeneration's own noise rose
+  as fast as the drivers' fell.
+- Attempt 3, cascoded, drivers of 96u/1u (four times the gate area at the same VDSAT),
+  mirror 26u/4u under 26u/0.45u cascodes, the X and Z cascode gates from a VGS multiplier
+  (W 3u, L 1u, 1.6 VGS) whose 80 mV rise at ss_cold and 75 mV fall at ff_hot follow what the
+  X stage needs, and a 150 fF Miller capacitor with 30 kohm. The noise fell to 173.4 uVrms
+  and the overshoot to 4.8 %, and the worst margin rose from -116 to -34 mV at ff_hot, but it
+  stayed at -4 mV at tt, and THD at the trimmed f0 fell to -42.4 dB at ss_cold in LP. Run one
+  change at a time, the mirror alone gave -49.4 dB there and the larger drivers alone
+  -44.2 dB: their gate capacitance on node a slows the X loop, and the driver, which is
+  within 6 uA of cut-off at the high peak at ss_cold, is then corrected less.
+
+The cause is the X stage's current. Its source is 5 IB, and IB follows the reference, which
+is PTAT over rppd: 7.5 uA at ss_cold, 10 uA at tt, 13.2 uA at ff_hot. The signal current
+does not follow it (0.447 V over the trimmed R2: 31.5, 28 and 25.3 uA), so at ff_hot the
+NMOS stack carries 66 + 26 = 92 uA at the low peak of X (0.553 V). The degeneration then
+takes about 0.2 V and each VDSAT 0.14 to 0.18 V at 85 C, which leaves 8 to 14 mV for both
+margins together whatever the cascode gate, and 70 to 80 mV at tt. Less degeneration costs
+the noise margin, and no cascode costs THD at f0. A class-AB X stage, whose NMOS carries the
+signal current and a small standing current at the low peak, or an X-stage current that does
+not rise with temperature, removes the conflict. Either changes the conveyor's architecture,
+which takes a design review first.
+
+## Input wells of the drawn DVCC+
+
+- Each DVCC+ input half has an n-well of its own tied to its source (s1 to s4), and the
+  kit's extraction leaves the well-to-substrate junction out, so about 25 fF on each of s1
+  to s4 is in no netlist that the sign-off simulates. The wellcap bench adds 25 fF from each
+  of s1 to s4 to VSSA inside the extracted dvcc and runs the five modes at codes 15/15
+  (`signoff sim crossings/crossings.toml wellcap --corner tt,ss_cold,ff_hot`, extracted
+  core). f0 moves by -0.002 %, band-pass Q by -0.001 % and ap_flat by +0.0004 dB at most,
+  because s1 to s4 are the input devices' sources, whose impedance of a few kohm puts
+  25 fF at a pole above 1 GHz.
