@@ -25,7 +25,7 @@ Rsine agnd sine 10k
 Vsine sine 0 dc {vcm} sin({vcm} 0.4 1meg 6u)
 
 .control
-save agnd vagnd_rail#branch
+save agnd vcm xagnd.gp vagnd_rail#branch
 
 * Quiescent current of the buffer, its diode included
 op
@@ -38,15 +38,50 @@ ac dec 20 10k 10meg
 let zmag = mag(agnd)
 meas ac zout_ohm find zmag at=100k
 meas ac zout_ohm find zmag at=2meg
+meas ac zout_max_ohm max zmag from=10k to=2meg
 
-* Rail rejection at 100 kHz
+* Rail rejection at 100 kHz and 10 MHz, and the share of the ripple left on the VSG of XMP
 alter itest acmag=0
 alter vdda acmag=1
-ac dec 20 10k 10meg
+ac dec 20 10k 20meg
 let gain_db = db(agnd)
 meas ac rail_gain_db find gain_db at=100k
 let psrr_db = -rail_gain_db
 print psrr_db
+meas ac rail_gain_10m_db find gain_db at=10meg
+let psrr_10m_db = -rail_gain_10m_db
+print psrr_10m_db
+let vsg_db = db(1 - v(xagnd.gp))
+meas ac vsg_10m_db find vsg_db at=10meg
+print vsg_10m_db
+
+* Closed-loop response from VCM and its peaking
+alter vdda acmag=0
+alter vcm acmag=1
+ac dec 40 1k 1g
+let follow_db = db(agnd/vcm)
+meas ac follow_lf_db find follow_db at=1k
+meas ac follow_max_db max follow_db from=1k to=100meg
+let peaking_db = follow_max_db - follow_lf_db
+print peaking_db
+
+* Loop gain of the follower from the same response, T = H/(1 - H), at the same DC point.
+* The feedback gate is wired to AGND inside the cell, so no probe fits into the loop. The
+* ratio treats VCM and AGND as acting alike on the input pair; the mirror pole makes the
+* margin read about 1 degree high against a probe at the gate of XM1.
+let loop_gain = (agnd/vcm)/(1 - agnd/vcm)
+let loop_db = db(loop_gain)
+let loop_deg = 180/pi*cph(loop_gain)
+meas ac agnd_unity when loop_db=0
+if agnd_unity = 0
+  echo "agnd: the loop gain does not cross 0 dB"
+  quit 1
+end
+meas ac agnd_phase find loop_deg at=agnd_unity
+let agnd_pm_deg = 180 + agnd_phase
+let agnd_gbw_mhz = agnd_unity/1e6
+print agnd_pm_deg agnd_gbw_mhz
+alter vcm acmag=0
 
 * Load current at which AGND moves by 10 mV
 * Sweep far past the 120 uA budget, because the class-AB output sources over 60 mA at
