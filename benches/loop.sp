@@ -24,9 +24,12 @@ Cload obuf_out 0 5p
 Vprobe_ob obuf_inn obuf_out dc 0 ac 0
 Iprobe_ob 0 obuf_inn dc 0 ac 0
 
-* All-pass inverter: probe between the op amp output and its feedback resistor, R1 load to 1.0 V
+* All-pass inverter: probe between the amplifier output and its feedback resistor, R1 load
+* to 1.0 V. Cr1 stands for the steering switch and the R1 bank's switches on VS2, and
+* matches the phase margin of the loop opened inside the macro within a degree.
 Xapinv vcm agnd ap_out ap_fb ib_ap vdda 0 apinv_loop
 Rr1 ap_out vcm 31.8k
+Cr1 ap_out 0 0.6p
 Vprobe_ap ap_fb ap_out dc 0 ac 0
 Iprobe_ap 0 ap_fb dc 0 ac 0
 

@@ -1,8 +1,8 @@
 * All-pass inverter
 
-* Open loop: the op amp drives OUT, and FB is the far end of the feedback resistor
+* Open loop: the amplifier drives OUT, and FB is the far end of the feedback resistor
 .subckt apinv_loop IN AGND OUT FB IB VDDA VSSA
-XAMP AGND INN OUT IB VDDA VSSA opamp
+XAMP AGND INN OUT IB VDDA VSSA apamp
 XRIN IN INN VSSA rppd w=2u l=230u m=1 b=0
 XRFB INN FB VSSA rppd w=2u l=230u m=1 b=0
 .ends
