@@ -23,8 +23,12 @@ WATCHED = {
     },
     "opamp": {"amp": ("xmpt", "xm1", "xm2", "xm3", "xm4", "xm6", "xm7")},
     "agnd": {"amp": ("xmpt", "xm1", "xm2", "xm3", "xm4", "xmn", "xmp")},
+    "apamp": {"amp": ("xmpt", "xm1", "xm2", "xm3", "xm4", "xm6", "xm7")},
 }
-INSTANCES = (("xdvcc1", "dvcc"), ("xdvcc2", "dvcc"), ("xobuf", "opamp"), ("xagnd", "agnd"))
+INSTANCES = (
+    ("xdvcc1", "dvcc"), ("xdvcc2", "dvcc"), ("xobuf", "opamp"), ("xagnd", "agnd"), ("xapinv.xloop.xamp", "apamp"),
+)
+SINK = ("xapinv.xloop.xamp.amp", "xm6")
 SAMPLES_PER_CYCLE = 48
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -105,8 +109,9 @@ def load_devices(sim, run_dir, header, devices):
 
 
 def saturation_margins(sim, devices, bias):
-    """VDS - VDSAT of each loaded device at every sampled instant of its terminal voltages."""
+    """VDS - VDSAT and the drain current of each loaded device at every sampled instant."""
     margins = np.zeros((len(devices), bias.shape[1]))
+    currents = np.zeros_like(margins)
     for sample in range(bias.shape[1]):
         for k in range(len(devices)):
             for j, t in enumerate("dgsb"):
@@ -115,7 +120,8 @@ def saturation_margins(sim, devices, bias):
         for k, (_, _, model, _, _) in enumerate(devices):
             path = f"@n.xd{k}.n{model}"
             margins[k, sample] = sim.vector(f"{path}[vds]")[0] - abs(sim.vector(f"{path}[vdss]")[0])
-    return margins
+            currents[k, sample] = abs(sim.vector(f"{path}[ids]")[0])
+    return margins, currents
 
 
 def main():
@@ -129,9 +135,9 @@ def main():
     f0 = macro.f0(fcode, qcode)
     print(f"f0_khz = {f0 / 1e3:.3f}")
 
-    # Play 400 mVpp at f0 in low-pass and high-pass, keeping every terminal voltage
+    # Play 400 mVpp at f0 in low-pass, high-pass and all-pass, keeping every terminal voltage
     traces = {}
-    for mode in ("lp", "hp"):
+    for mode in ("lp", "hp", "ap"):
         print(f"tone {mode} at {f0 / 1e3:.1f} kHz")
         nodes = ["v(vout)", "v(xdut.xcore.agnd)"] + [f"v({net})" for net in nets]
         t, values = macro.tone(mode, fcode, qcode, f0, 14, 2e-9, nodes)
@@ -151,7 +157,7 @@ def main():
     # Evaluate every device alone at its sampled terminal voltages
     load_devices(macro.sim, run_dir, os.environ["SIGNOFF_HEADER"], devices)
     for mode, bias in traces.items():
-        margins = saturation_margins(macro.sim, devices, bias)
+        margins, currents = saturation_margins(macro.sim, devices, bias)
         worst = {}
         print(f"margins {mode}")
         for (group, name, *_), row in zip(devices, margins):
@@ -161,6 +167,11 @@ def main():
         for group, (margin, name) in worst.items():
             print(f"margin {group}: {1e3 * margin:.0f} mV at {name}")
         print(f"sat_margin_mv = {1e3 * min(m for m, _ in worst.values()):.1f}")
+
+        # The all-pass inverter's sink must keep conducting at the negative peak
+        if mode == "ap":
+            sink = next(k for k, (group, name, *_) in enumerate(devices) if (group, name) == SINK)
+            print(f"apinv_sink_min_ua = {1e6 * currents[sink].min():.2f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim.macro import production_trim, signoff_macro  # noqa: E402
+from measure.response import allpass_flatness_db  # noqa: E402
+from trim.macro import MODE_PINS, production_trim, signoff_macro  # noqa: E402
 
 READ_SUPPLIES = (3.0, 3.3, 3.6)
 
@@ -41,6 +42,10 @@ def main():
     bw_mid = macro.bandpass(fcode, qcode)[1]
     print(f"f0_move_over_q_pct = {100 * (max(f0_ends) - min(f0_ends)) / f0_mid:.3f}")
     print(f"bw_move_over_f_pct = {100 * (max(bw_ends) - min(bw_ends)) / bw_mid:.3f}")
+
+    # All-pass flatness at the trimmed codes, from 1 kHz
+    macro.set(fcode=fcode, qcode=qcode, **MODE_PINS["ap"])
+    print(f"ap_flat_trimmed_db = {allpass_flatness_db(*macro.sim.ac('v(vout)', 1e3, 20e6, 50)):.4f}")
     print(f"sweeps = {macro.sweeps}")
 
 

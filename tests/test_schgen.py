@@ -25,7 +25,7 @@ def device_lines(path):
 
 
 def test_sources_exist():
-    assert [s.stem for s in SOURCES] == ["agnd", "bias", "dvcc", "opamp"]
+    assert [s.stem for s in SOURCES] == ["agnd", "apamp", "bias", "dvcc", "opamp"]
 
 
 @pytest.mark.parametrize("source", SOURCES, ids=lambda s: s.stem)

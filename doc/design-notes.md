@@ -251,3 +251,62 @@ which takes a design review first.
   core). f0 moves by -0.002 %, band-pass Q by -0.001 % and ap_flat by +0.0004 dB at most,
   because s1 to s4 are the input devices' sources, whose impedance of a few kohm puts
   25 fF at a pole above 1 GHz.
+
+## Revision B: the AGND buffer's rail rejection
+
+- Rail rejection at 10 MHz in LP read 21.7 dB at ss_cold (psrr bench, extracted core), and
+  rippling each block's rail alone put the AGND buffer at -22.4 dB at VOUT. The source-side
+  Miller network XCCP/XRZP held the gate gp of XMP to AGND, while gp reaches the rail only
+  through the floating PMOS XMABP, about 25 to 28 kohm at 3 to 4 uA. At 10 MHz about 18 %
+  of the ripple stayed on the VSG of XMP (vsg_10m_db -14.7 dB at ss_cold, agnd bench).
+  XCCP now returns its Miller current into gp through the common gate XMCN from the quiet
+  node sa, so no capacitor ties gp to AGND. XMP is halved (150 um), which halves its
+  gate-drain overlap onto gp, and vbp and vbn get 0.49 pF each to their rails. vsg_10m_db
+  is now -32.3 dB, the AGND buffer's own rejection at 10 MHz 42.8 dB, and psrr_10m 36.1 dB
+  at ss_cold (agnd and psrr benches, `signoff sim signoff/gunbiq.toml agnd psrr --corner
+  ss_cold`, schematic AGND buffer).
+- Moving all the compensation to the sink side raised the rejection by 13 to 15 dB, but the
+  phase margin fell to 44 deg inside the macro: without a Miller path, gp follows gn through
+  the floating pair with a pole near 12 MHz, under the crossover. The common gate restores
+  the source-side Miller action.
+- An RC filter on the gate of XMP (200 kohm and 1 pF to VDDA) reached 49 to 60 dB, but the
+  output impedance at 2 MHz rose to 46 to 58 ohm, because above the RC corner only XMN drives
+  AGND. It was dropped.
+- With the common gate and the old 5.2 kohm sink-side zero resistor, the margin was 64 deg
+  in the agnd bench but 45 to 47 deg in the macro, whose load on AGND is only about 1.9 pF.
+  XRZN is now 3.1 kohm and XCCN 0.73 pF, which give 76 to 80 deg in the macro.
+- The agnd bench takes the phase margin from the loop gain H/(1 - H) of the VCM-to-AGND
+  response, because the feedback gate is wired inside the cell. Against a Tian probe at the
+  gate of XM1 in a copy of the cell it reads 0.8 to 0.9 deg high at every corner.
+
+## Revision B: the all-pass inverter
+
+- The inverter's output stage ran at 16 IB into about 15 kohm (0.891 mA at tt and 1.205 mA
+  at ff_hot in all, idd bench). It now has an amplifier of its own, apamp, whose output
+  stage runs at 6 IB (42 uA at tt), and the macro draws 0.819 mA at tt and 1.105 mA at
+  ff_hot (idd bench with every pin high, `signoff sim signoff/gunbiq.toml idd --corner
+  tt,ss_cold,ff_hot`). The buffer's 1.3 kohm nulling resistor left a right-half-plane
+  zero with the smaller output NMOS (1/gm about 1.7 kohm), and the inverter's margin fell to
+  72.7 deg in the macro. apamp's resistor is 2.6 kohm, which puts the zero near 120 MHz.
+- The loop bench loaded the inverter with R1 alone and read about 3 deg above the margin of
+  the loop opened inside the macro, because the steering switch and the R1 bank's switches
+  add about 0.6 pF on VS2. The bench now carries that capacitor and agrees within 0.6 deg.
+- The all-pass dip at f0 (|H| 0.90 at ff_hot) is the excess damping that the conveyors add
+  to the denominator. Solving the filter node with the excess damping split into a part in
+  the integrator path, which VS3 also drives (epsilon_c), and a part at VF alone, the
+  all-pass at f0 is (epsilon_c - k)/(1 + epsilon) for an inverter gain k, against
+  band-pass 1/(1 + epsilon) and band-stop epsilon_c/(1 + epsilon). A flat all-pass needs
+  k = 1 + epsilon + epsilon_c = (abs(H_ap(1 kHz)) + Re H_bs(f0))/Re H_bp(f0), which reads
+  1.105 to 1.119 at codes 15/15 over the corners. A first estimate of k = 1 + epsilon
+  (about 1.06) left a 0.45 dB dip, because 87 % of the excess damping also reaches the
+  numerator through VS3 with the opposite sign. The inverter is now 11 units over 10 of one
+  rppd unit (gain 1.10), and ap_flat reads 0.30 to 0.31 dB at codes 15/15 over the corners
+  (function bench, extracted core).
+- The excess damping scales with R1 (x1.5 between Q codes 3 and 30) and grows with the F
+  code from 0 to 15, so one ratio can't hold every code: at the trimmed codes the flatness
+  is 0.30 to 0.54 dB over the corners (ap_flat_trimmed_db, trim bench). Removing the
+  excess damping at its source, in the conveyors' phase, waits for the conveyor's next
+  revision.
+- A 400 mVpp all-pass tone at the trimmed f0 at ss_cold leaves the output NMOS of the
+  inverter at least 25.2 uA (least at the negative peak of VIN, where VF follows VINV and R1
+  carries almost nothing), and 11.8 uA with a 100 kHz tone, where R1 is loaded most.
