@@ -304,9 +304,11 @@ which takes a design review first.
   (function bench, extracted core).
 - The excess damping scales with R1 (x1.5 between Q codes 3 and 30) and grows with the F
   code from 0 to 15, so one ratio can't hold every code: at the trimmed codes the flatness
-  is 0.30 to 0.54 dB over the corners (ap_flat_trimmed_db, trim bench). Removing the
-  excess damping at its source, in the conveyors' phase, waits for the conveyor's next
-  revision.
+  is 0.30 dB at tt, 0.58 dB at ss_cold and 0.45 dB at ff_hot (ap_flat_trimmed_db, trim
+  bench, extracted core). Removing the excess damping at its source, in the conveyors'
+  phase, waits for the conveyor's next revision.
 - A 400 mVpp all-pass tone at the trimmed f0 at ss_cold leaves the output NMOS of the
-  inverter at least 25.2 uA (least at the negative peak of VIN, where VF follows VINV and R1
-  carries almost nothing), and 11.8 uA with a 100 kHz tone, where R1 is loaded most.
+  inverter at least 25.0 uA, at the negative peak of VIN, and gives -46.9 dB THD at VOUT
+  (apinv_sink_min_ua, fullscale bench, `signoff sim crossings/crossings.toml fullscale
+  --corner ss_cold`, extracted core). At f0, VF follows VINV, so R1 carries little of the
+  peak, and the feedback resistor loads the stage most.
