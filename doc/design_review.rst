@@ -274,3 +274,106 @@ other blocks from their schematics (make check).
        each end.
      - signoff/dvcc.toml, drc and lvs (make check).
 
+
+Review of revision B
+--------------------
+
+DR16 to DR18 were found in the plan for revision B before it was built. RB1 to RB7 are
+the thin places that a review of the revision A sign-off run found. Results come from the
+runs named in the last column, with dvcc, cfilt and rbank_f0 simulated from their
+extraction and the other blocks from their schematics, unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, with its result
+   * - DR16
+     - serious
+     - A 4 pF capacitor from the gate of the AGND buffer's source device XMP to VDDA
+       puts a pole near 6.6 MHz inside the AGND loop and buys only about 5 dB of the
+       11.3 dB needed at 10 MHz.
+     - No capacitor on the gate gp. The source-side Miller capacitor returns its current
+       into gp through the common gate XMCN from a quiet node, XMP is halved, and the
+       floating pair's gate lines get 0.49 pF each to their rails. The loop was measured
+       to cross at 35 to 49 MHz in the agnd bench, not near 15 MHz.
+     - agnd bench, every corner (`signoff sim signoff/gunbiq.toml agnd`, schematic):
+       agnd_pm_deg 75.6 to 79.4 deg (from H/(1 - H), 0.8 to 0.9 deg above a Tian probe),
+       vsg_10m_db -29.4 to -32.3 dB, peaking 0 dB, overshoot at most 0.69 %. The
+       crossings run gives the overshoot at x_ss_bcs (results/crossings.md). Row
+       psrr_10m, make check.
+   * - DR17
+     - serious
+     - With the inverter's output stage at 4 IB, the feedback resistor and R1 at Q code 3
+       leave about 1 uA in the sink at the negative peak of a full-scale all-pass tone at
+       ss_cold.
+     - The inverter has its own amplifier (apamp) with the output stage at 6 IB.
+     - fullscale bench, all-pass tone at the trimmed f0 at ss_cold: apinv_sink_min_ua
+       25.0 uA, THD -46.9 dB (`signoff sim crossings/crossings.toml fullscale --corner
+       ss_cold`), and in the crossings run. Rows loop_pm and supply_current_corners, make
+       check.
+   * - DR18
+     - moderate
+     - Raising VCM for the X-stage headroom can't be signed off, because every locked
+       corner runs at vcm = 1.0 V.
+     - VCM stays 1.00 V. Wider devices and a cascode bias that follows the X stage were
+       tried (RB1) and are not enough.
+     - The attempts are in the design notes (Revision B: the conveyor's X stage).
+   * - RB1
+     - serious
+     - With a 400 mVpp tone at the trimmed f0, the X stage and the Z copy run out of
+       headroom: XMNZC -115.2 mV and XMNXC -93 mV at ff_hot in LP, XMNX -13 mV at
+       ss_cold, and the mirror at 9 mV.
+     - Not fixed. The class-A X stage leaves 8 to 14 mV for driver and cascode together at
+       ff_hot, because its current follows the reference (92 uA at the low peak). A
+       class-AB X stage or a current that does not rise with temperature changes the
+       conveyor's architecture and takes a review first. Open as dvcc-headroom in
+       signoff/pending.
+     - fullscale bench (`signoff sim crossings/crossings.toml fullscale --corner
+       ff_hot`): sat_margin_mv -115.2 mV. The three attempts are in the design notes.
+   * - RB2
+     - moderate
+     - The output noise reads 194.4 uVrms at ff_hot in HP against the 200 uVrms row.
+     - Not fixed. The attempts that reached 168.9 and 173.4 uVrms lost THD at f0 or
+       headroom. Open as noise-margin in signoff/pending.
+     - noise bench, row noise (make check). Noise split by device in the design notes.
+   * - RB3
+     - moderate
+     - Rail rejection at 10 MHz reads 21.7 dB at ss_cold (stretch row 30 dB), and the AGND
+       buffer's rail reaches VOUT at -22.4 dB.
+     - The AGND buffer of DR16.
+     - Row psrr_10m (make check): 36.1 dB at worst, ss_cold.
+   * - RB4
+     - moderate
+     - The all-pass dips to 0.90 at f0 (1.04 dB at ff_hot, stretch row 0.5 dB), because
+       the conveyors' excess damping is in the denominator only.
+     - The inverter's gain is 1.10 (11 rppd units over 10), from k = 1 + epsilon +
+       epsilon_c measured over the corners and codes (design notes). One gain can't follow
+       the damping over every code.
+     - Row ap_flat (make check): 0.30 to 0.31 dB. ap_flat_trimmed_db (trim bench): 0.30,
+       0.58 and 0.45 dB at tt, ss_cold and ff_hot. Open as ap-flat-codes in
+       signoff/pending.
+   * - RB5
+     - moderate
+     - The macro draws 1.205 mA at ff_hot, over the 1.2 mA that the specification
+       states at typical.
+     - The inverter's output stage at 6 IB (DR17).
+     - idd bench with every pin high, row supply_current_corners (make check): 0.819,
+       0.607 and 1.105 mA at tt, ss_cold and ff_hot.
+   * - RB6
+     - minor
+     - The output offset from VCM was not reported.
+     - The psrr bench prints vout_offset_mv at its operating point.
+     - psrr bench at every corner and on 10 samples at tt (make check); the datasheet
+       gives the spread.
+   * - RB7
+     - minor
+     - The input wells' junction capacitance (about 25 fF on each of s1 to s4) is in no
+       netlist, because the kit's extraction leaves n-well capacitance out.
+     - None needed: adding it moves f0 by -0.002 % and ap_flat by +0.0004 dB at most.
+     - wellcap bench (`signoff sim crossings/crossings.toml wellcap --corner
+       tt,ss_cold,ff_hot`).
