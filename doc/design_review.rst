@@ -60,11 +60,11 @@ First review
      - Class-AB AGND buffer with a quiescent current under 150 uA. The thd bench
        also plays a 400 mVpp tone at f0 in LP and HP and records thd_f0_db and
        agnd_dev_mv.
-     - agnd bench (make blocks): output impedance at most 29.9 ohm to 2 MHz. Its
-       quiescent current is 146 uA at tt but 216 uA at ff_hot, over the 150 uA
-       budget. thd bench (make check): thd_f0_db -50.9 dB at worst (ff_hot, HP),
-       AGND moves by at most 0.97 mV. The crossings run is not built yet and stands
-       in signoff/pending.
+     - agnd bench (make blocks): output impedance at most 24.6 ohm to 2 MHz. Its
+       quiescent current is 142 uA at tt but 209 uA at ff_hot, over the 150 uA
+       budget. thd bench (make check): thd_f0_db -48.6 dB at worst (ff_hot, LP),
+       AGND moves by at most 1.4 mV. The crossings run plays the same tones at
+       x_ss_cold and x_ss_bcs (results/crossings.md).
    * - DR5
      - serious
      - Trim switches at the AGND end conduct through the NMOS only. Equal 200 ohm
@@ -95,8 +95,9 @@ First review
        and the bias outputs were counted twice).
      - The all-pass inverter is the op amp at 7 uA bias. Each block has its own
        supply pin inside the core, so each current is read on its own.
-     - idd bench, make check: 0.852 mA at tt, of which each DVCC+ 156 uA, obuf
-       211 uA, apinv 148 uA, agnd 146 uA and bias 26 uA.
+     - idd bench with every pin high, make check: 0.819 mA at tt, of which each DVCC+
+       176 uA, obuf 211 uA, apinv 77 uA, agnd 142 uA, bias 26 uA and the pins'
+       pull-downs 12 uA.
    * - DR9
      - moderate
      - A model typed from the transfer function misses rX, the node capacitances
