@@ -20,7 +20,7 @@ doc/design-notes.md.
 ### dvcc
 
 ```
-dvcc x_ss_cold: idd_ua=132.32, ib_ua=7.5261, alpha=0.9962, gamma=1.0021, alpha_hz=1.6536e+08, gamma_hz=4.1519e+07, alpha_mhz=165.36, gamma_mhz=41.519, alpha_ph_mhz=57.976, gamma_ph_mhz=-55.392, beta=0.99613, beta_hz=1.6142e+08, beta_mhz=161.42, beta_ph_mhz=57.95, rx_ohm=61.677, rz_mohm=7.7364, psrr_x_db=96.554, vn_nv=62.98, inz_1k_pa=50.202, inz_100k_pa=6.2425, inz_na=5.7095
+dvcc x_ss_cold: idd_ua=132.32, ib_ua=7.5261, alpha=0.9962, gamma=1.0021, alpha_hz=1.6536e+08, gamma_hz=4.1519e+07, alpha_mhz=165.36, gamma_mhz=41.519, alpha_ph_mhz=57.976, gamma_ph_mhz=-55.392, cy1_ff=11.947, beta=0.99613, beta_hz=1.6142e+08, beta_mhz=161.42, beta_ph_mhz=57.95, cy2_ff=10.694, rx_ohm=61.677, rz_mohm=7.7364, cz_ff=26.781, psrr_x_db=96.554, vn_nv=62.98, inz_1k_pa=50.202, inz_100k_pa=6.2425, inz_na=5.7095
 ```
 
 ### rbank
@@ -32,7 +32,7 @@ rbank x_ss_cold: r_min_kohm=13.043, r_mid_kohm=17.293, r_max_kohm=21.819, step_m
 ### agnd
 
 ```
-agnd x_ss_cold: iq_ua=93.581, zout_ohm=3.714..29.883, rail_gain_db=-60.39, psrr_db=60.39, source_limit=-0.035568, isource_ua=35568, sink_limit=0.018772, isink_ua=18772, before=0.99926, peak=1.0192, after=1.0192, overshoot_pct=0.030032, sine_low=1.0186, sine_high=1.0198, sine_dev_mv=0.605
+agnd x_ss_cold: iq_ua=93.197, zout_ohm=4.0504..24.573, zout_max_ohm=24.517, rail_gain_db=-63.289, psrr_db=63.289, rail_gain_10m_db=-42.748, psrr_10m_db=42.748, vsg_10m_db=-32.327, follow_lf_db=-0.010359, follow_max_db=-0.010359, peaking_db=0, agnd_unity=3.5522e+07, agnd_phase=-100.59, agnd_pm_deg=79.406, agnd_gbw_mhz=35.522, source_limit=-0.017011, isource_ua=17011, sink_limit=0.018797, isink_ua=18797, before=1.0004, peak=1.0204, after=1.0203, overshoot_pct=0.21525, sine_low=1.0199, sine_high=1.0209, sine_dev_mv=0.515
 ```
 
 ### ctl
@@ -44,62 +44,77 @@ ctl x_ss_cold: ctl_errors=0, ipd_ua=0.77052, steer_ron_ohm=48.85, steer_errors=0
 ### startup
 
 ```
-startup x_ss_cold: iref_ua=7.5271, settle_us=0..0.1
-row startup_current, met on the schematic: 7.527141 uA (at least 1) at x_ss_cold
+startup x_ss_cold: iref_ua=7.5271..7.5271, settle_us=0..0.1
+row startup_current, met on the schematic: 7.527141 uA (at least 1) at x_ss_cold; 2 values from 7.5271 to 7.5271
 row startup_time, met on the schematic: 0.1 us (at most 20) at x_ss_cold; 2 values from 0 to 0.1
 ```
 
 ### loop
 
 ```
-loop x_ss_cold: f_unity_ob=2.6916e+07, phase_ob=-105.34, pm_deg=74.662..84.942, gbw_mhz=11.008..26.916, f_unity_ap=1.1008e+07, phase_ap=-95.058
-row loop_pm, met on the schematic: 74.6619 deg (at least 60) at x_ss_cold; 2 values from 74.662 to 84.942
+loop x_ss_cold: f_unity_ob=2.691e+07, phase_ob=-105.3, pm_deg=74.703..82.631, gbw_mhz=10.028..26.91, f_unity_ap=1.0028e+07, phase_ap=-97.369
+row loop_pm, met on the schematic: 74.7034 deg (at least 60) at x_ss_cold; 2 values from 74.703 to 82.631
 ```
 
 ### step
 
 ```
-step x_ss_cold: overshoot_pct=0.006..0.032
-row follower_overshoot, met on the schematic: 0.032 % (at most 10) at x_ss_cold; 2 values from 0.006 to 0.032
+step x_ss_cold: overshoot_pct=0.007..0.131
+row follower_overshoot, met on the schematic: 0.131 % (at most 10) at x_ss_cold; 3 values from 0.007 to 0.131
 ```
 
 ### function
 
 ```
-function x_ss_cold: f0_khz=827.12, q_fit=1.9859, lp_gain_db=-0.0295, q_bp=1.9992, shape_err_db=0.1733..0.5325, ap_flat_db=0.7713
-row ap_flat, missed on the schematic: 0.7713 dB (at most 0.5) at x_ss_cold
-row function_tt, met on the schematic: 0.5325 dB (at most 1) at x_ss_cold; 5 values from 0.1733 to 0.5325
-row function, met on the schematic: 0.5325 dB (at most 1) at x_ss_cold; 5 values from 0.1733 to 0.5325
+function x_ss_cold: f0_khz=827.29, q_fit=1.987, lp_gain_db=-0.0287, q_bp=1.9984, shape_err_db=0.1745..0.5061, ap_flat_db=0.3916
+row ap_flat, met on the schematic: 0.3916 dB (at most 0.5) at x_ss_cold
+row function_tt, met on the schematic: 0.5061 dB (at most 1) at x_ss_cold; 5 values from 0.1745 to 0.5061
+row function, met on the schematic: 0.5061 dB (at most 1) at x_ss_cold; 5 values from 0.1745 to 0.5061
 ```
 
 ### fullscale
 
 ```
-fullscale x_ss_cold: fcode=4, qcode=3, f0_khz=1007.4, thd_f0_db=-54.75..-49.92, agnd_dev_mv=1.182..1.422, sat_margin_mv=-12.7..2.4
-tone lp at 1007.4 kHz
-output 806.8 mVpp
-tone hp at 1007.4 kHz
-output 794.0 mVpp
-margin xdvcc1.input: 289 mV at xm1
+fullscale x_ss_cold: fcode=4, qcode=3, f0_khz=1007.7, thd_f0_db=-54.72..-47.04, agnd_dev_mv=0.847..1.166, sat_margin_mv=-12.9..2.5, apinv_sink_min_ua=25.12
+tone lp at 1007.7 kHz
+output 807.6 mVpp
+tone hp at 1007.7 kHz
+output 793.7 mVpp
+tone ap at 1007.7 kHz
+output 427.2 mVpp
+margin xdvcc1.input: 288 mV at xm1
 margin xdvcc1.mirror: 9 mV at xml1
 margin xdvcc1.xstage: -13 mV at xmnx
 margin xdvcc1.zcopy: -4 mV at xmnz
-margin xdvcc2.input: 315 mV at xm2
+margin xdvcc2.input: 316 mV at xm2
 margin xdvcc2.mirror: 8 mV at xml1
 margin xdvcc2.xstage: -12 mV at xmnx
-margin xdvcc2.zcopy: -6 mV at xmnz
-margin xobuf.amp: 450 mV at xm2
-margin xagnd.amp: 584 mV at xm4
-margin xdvcc1.input: 299 mV at xm1
+margin xdvcc2.zcopy: -7 mV at xmnz
+margin xobuf.amp: 449 mV at xm2
+margin xagnd.amp: 582 mV at xm4
+margin xapinv.xloop.xamp.amp: 658 mV at xm4
+margin xdvcc1.input: 300 mV at xm1
 margin xdvcc1.mirror: 9 mV at xml1
 margin xdvcc1.xstage: 3 mV at xmnx
 margin xdvcc1.zcopy: 11 mV at xmnz
-margin xdvcc2.input: 366 mV at xm2
+margin xdvcc2.input: 367 mV at xm2
 margin xdvcc2.mirror: 9 mV at xml1
 margin xdvcc2.xstage: 2 mV at xmnx
 margin xdvcc2.zcopy: 11 mV at xmnz
-margin xobuf.amp: 457 mV at xm2
-margin xagnd.amp: 586 mV at xm4
+margin xobuf.amp: 458 mV at xm2
+margin xagnd.amp: 584 mV at xm4
+margin xapinv.xloop.xamp.amp: 658 mV at xm4
+margin xdvcc1.input: 358 mV at xm3
+margin xdvcc1.mirror: 9 mV at xml1
+margin xdvcc1.xstage: -2 mV at xmnx
+margin xdvcc1.zcopy: 7 mV at xmnz
+margin xdvcc2.input: 352 mV at xm2
+margin xdvcc2.mirror: 10 mV at xml2
+margin xdvcc2.xstage: 0 mV at xmnx
+margin xdvcc2.zcopy: 9 mV at xmnz
+margin xobuf.amp: 644 mV at xm2
+margin xagnd.amp: 585 mV at xm4
+margin xapinv.xloop.xamp.amp: 657 mV at xm4
 ```
 
 
@@ -108,7 +123,7 @@ margin xagnd.amp: 586 mV at xm4
 ### dvcc
 
 ```
-dvcc x_ff_hot_low: idd_ua=226.77, ib_ua=12.872, alpha=0.99678, gamma=1.0025, alpha_hz=2.0198e+08, gamma_hz=4.9802e+07, alpha_mhz=201.98, gamma_mhz=49.802, alpha_ph_mhz=84.311, gamma_ph_mhz=-65.762, beta=0.99634, beta_hz=1.9722e+08, beta_mhz=197.22, beta_ph_mhz=84.226, rx_ohm=58.44, rz_mohm=6.3119, psrr_x_db=113.83, vn_nv=75.745, inz_1k_pa=67.984, inz_100k_pa=8.1838, inz_na=7.446
+dvcc x_ff_hot_low: idd_ua=226.77, ib_ua=12.872, alpha=0.99678, gamma=1.0025, alpha_hz=2.0198e+08, gamma_hz=4.9802e+07, alpha_mhz=201.98, gamma_mhz=49.802, alpha_ph_mhz=84.311, gamma_ph_mhz=-65.762, cy1_ff=12.633, beta=0.99634, beta_hz=1.9722e+08, beta_mhz=197.22, beta_ph_mhz=84.226, cy2_ff=11.496, rx_ohm=58.44, rz_mohm=6.3119, cz_ff=27.139, psrr_x_db=113.83, vn_nv=75.745, inz_1k_pa=67.984, inz_100k_pa=8.1838, inz_na=7.446
 ```
 
 ### rbank
@@ -120,7 +135,7 @@ rbank x_ff_hot_low: r_min_kohm=11.165, r_mid_kohm=14.657, r_max_kohm=18.373, ste
 ### agnd
 
 ```
-agnd x_ff_hot_low: iq_ua=172.44, zout_ohm=4.7524..20.114, rail_gain_db=-61.274, psrr_db=61.274, source_limit=-0.03656, isource_ua=36560, sink_limit=0.010598, isink_ua=10598, before=0.99882, peak=1.02, after=1.0188, overshoot_pct=6.1733, sine_low=1.0184, sine_high=1.0192, sine_dev_mv=0.434
+agnd x_ff_hot_low: iq_ua=169.56, zout_ohm=5.2033..18.122, zout_max_ohm=18.082, rail_gain_db=-62.456, psrr_db=62.456, rail_gain_10m_db=-43.11, psrr_10m_db=43.11, vsg_10m_db=-30.106, follow_lf_db=-0.012759, follow_max_db=-0.012759, peaking_db=0, agnd_unity=4.6291e+07, agnd_phase=-108.86, agnd_pm_deg=71.141, agnd_gbw_mhz=46.291, source_limit=-0.017897, isource_ua=17897, sink_limit=0.010618, isink_ua=10618, before=1.0003, peak=1.0205, after=1.0202, overshoot_pct=1.2618, sine_low=1.0198, sine_high=1.0206, sine_dev_mv=0.402
 ```
 
 ### ctl
@@ -140,24 +155,24 @@ row startup_time, met on the schematic: 0 us (at most 20) at x_ff_hot_low
 ### loop
 
 ```
-loop x_ff_hot_low: f_unity_ob=3.5529e+07, phase_ob=-113.47, pm_deg=66.534..82.14, gbw_mhz=15.18..35.529, f_unity_ap=1.518e+07, phase_ap=-97.86
-row loop_pm, met on the schematic: 66.5344 deg (at least 60) at x_ff_hot_low; 2 values from 66.534 to 82.14
+loop x_ff_hot_low: f_unity_ob=3.5528e+07, phase_ob=-113.44, pm_deg=66.561..78.014, gbw_mhz=13.823..35.528, f_unity_ap=1.3823e+07, phase_ap=-101.99
+row loop_pm, met on the schematic: 66.5605 deg (at least 60) at x_ff_hot_low; 2 values from 66.561 to 78.014
 ```
 
 ### step
 
 ```
-step x_ff_hot_low: overshoot_pct=0.014..4.623
-row follower_overshoot, met on the schematic: 4.623 % (at most 10) at x_ff_hot_low; 3 values from 0.014 to 4.623
+step x_ff_hot_low: overshoot_pct=0.271..4.461
+row follower_overshoot, met on the schematic: 4.461 % (at most 10) at x_ff_hot_low; 2 values from 0.271 to 4.461
 ```
 
 ### function
 
 ```
-function x_ff_hot_low: f0_khz=1188.1, q_fit=1.972, lp_gain_db=-0.0367, q_bp=1.9867, shape_err_db=0.1946..0.5269, ap_flat_db=0.8926
-row ap_flat, missed on the schematic: 0.8926 dB (at most 0.5) at x_ff_hot_low
-row function_tt, met on the schematic: 0.5269 dB (at most 1) at x_ff_hot_low; 5 values from 0.1946 to 0.5269
-row function, met on the schematic: 0.5269 dB (at most 1) at x_ff_hot_low; 5 values from 0.1946 to 0.5269
+function x_ff_hot_low: f0_khz=1188.3, q_fit=1.9727, lp_gain_db=-0.0358, q_bp=1.9861, shape_err_db=0.1898..0.51, ap_flat_db=0.3242
+row ap_flat, met on the schematic: 0.3242 dB (at most 0.5) at x_ff_hot_low
+row function_tt, met on the schematic: 0.51 dB (at most 1) at x_ff_hot_low; 5 values from 0.1898 to 0.51
+row function, met on the schematic: 0.51 dB (at most 1) at x_ff_hot_low; 5 values from 0.1898 to 0.51
 ```
 
 
@@ -166,7 +181,7 @@ row function, met on the schematic: 0.5269 dB (at most 1) at x_ff_hot_low; 5 val
 ### dvcc
 
 ```
-dvcc x_ss_bcs: idd_ua=235.18, ib_ua=13.362, alpha=0.99654, gamma=1.0027, alpha_hz=2.0549e+08, gamma_hz=4.9845e+07, alpha_mhz=205.49, gamma_mhz=49.845, alpha_ph_mhz=84.422, gamma_ph_mhz=-65.81, beta=0.99616, beta_hz=2.0156e+08, beta_mhz=201.56, beta_ph_mhz=84.325, rx_ohm=61.304, rz_mohm=5.9892, psrr_x_db=111.8, vn_nv=77.97, inz_1k_pa=72.505, inz_100k_pa=8.5141, inz_na=7.7071
+dvcc x_ss_bcs: idd_ua=235.18, ib_ua=13.362, alpha=0.99654, gamma=1.0027, alpha_hz=2.0549e+08, gamma_hz=4.9845e+07, alpha_mhz=205.49, gamma_mhz=49.845, alpha_ph_mhz=84.422, gamma_ph_mhz=-65.81, cy1_ff=11.921, beta=0.99616, beta_hz=2.0156e+08, beta_mhz=201.56, beta_ph_mhz=84.325, cy2_ff=10.854, rx_ohm=61.304, rz_mohm=5.9892, cz_ff=27.513, psrr_x_db=111.8, vn_nv=77.97, inz_1k_pa=72.505, inz_100k_pa=8.5141, inz_na=7.7071
 ```
 
 ### rbank
@@ -178,7 +193,7 @@ rbank x_ss_bcs: r_min_kohm=11.261, r_mid_kohm=14.708, r_max_kohm=18.373, step_mi
 ### agnd
 
 ```
-agnd x_ss_bcs: iq_ua=151.3, zout_ohm=4.8787..23.364, rail_gain_db=-61.12, psrr_db=61.12, source_limit=-0.026751, isource_ua=26751, sink_limit=0.009628, isink_ua=9628, before=0.99887, peak=1.0207, after=1.0188, overshoot_pct=9.1128, sine_low=1.0184, sine_high=1.0193, sine_dev_mv=0.493
+agnd x_ss_bcs: iq_ua=150.48, zout_ohm=5.4105..20.663, zout_max_ohm=20.617, rail_gain_db=-61.899, psrr_db=61.899, rail_gain_10m_db=-43.6, psrr_10m_db=43.6, vsg_10m_db=-30.292, follow_lf_db=-0.013332, follow_max_db=-0.013332, peaking_db=0, agnd_unity=4.4903e+07, agnd_phase=-112.54, agnd_pm_deg=67.464, agnd_gbw_mhz=44.903, source_limit=-0.012946, isource_ua=12946, sink_limit=0.0096245, isink_ua=9624.5, before=1.0001, peak=1.0211, after=1.0201, overshoot_pct=4.8122, sine_low=1.0197, sine_high=1.0205, sine_dev_mv=0.452
 ```
 
 ### ctl
@@ -198,62 +213,77 @@ row startup_time, met on the schematic: 0 us (at most 20) at x_ss_bcs
 ### loop
 
 ```
-loop x_ss_bcs: f_unity_ob=3.5199e+07, phase_ob=-113.63, pm_deg=66.373..82.476, gbw_mhz=15.103..35.199, f_unity_ap=1.5103e+07, phase_ap=-97.524
-row loop_pm, met on the schematic: 66.3732 deg (at least 60) at x_ss_bcs; 2 values from 66.373 to 82.476
+loop x_ss_bcs: f_unity_ob=3.5196e+07, phase_ob=-113.59, pm_deg=66.412..78.264, gbw_mhz=13.738..35.196, f_unity_ap=1.3738e+07, phase_ap=-101.74
+row loop_pm, met on the schematic: 66.4125 deg (at least 60) at x_ss_bcs; 2 values from 66.412 to 78.264
 ```
 
 ### step
 
 ```
-step x_ss_bcs: overshoot_pct=0.036..4.948
-row follower_overshoot, met on the schematic: 4.948 % (at most 10) at x_ss_bcs; 3 values from 0.036 to 4.948
+step x_ss_bcs: overshoot_pct=0.307..4.771
+row follower_overshoot, met on the schematic: 4.771 % (at most 10) at x_ss_bcs; 3 values from 0.307 to 4.771
 ```
 
 ### function
 
 ```
-function x_ss_bcs: f0_khz=1183.6, q_fit=1.9665, lp_gain_db=-0.0374, q_bp=1.9829, shape_err_db=0.2045..0.5563, ap_flat_db=0.9371
-row ap_flat, missed on the schematic: 0.9371 dB (at most 0.5) at x_ss_bcs
-row function_tt, met on the schematic: 0.5563 dB (at most 1) at x_ss_bcs; 5 values from 0.2045 to 0.5563
-row function, met on the schematic: 0.5563 dB (at most 1) at x_ss_bcs; 5 values from 0.2045 to 0.5563
+function x_ss_bcs: f0_khz=1183.9, q_fit=1.9675, lp_gain_db=-0.0363, q_bp=1.9821, shape_err_db=0.1968..0.5334, ap_flat_db=0.3047
+row ap_flat, met on the schematic: 0.3047 dB (at most 0.5) at x_ss_bcs
+row function_tt, met on the schematic: 0.5334 dB (at most 1) at x_ss_bcs; 5 values from 0.1968 to 0.5334
+row function, met on the schematic: 0.5334 dB (at most 1) at x_ss_bcs; 5 values from 0.1968 to 0.5334
 ```
 
 ### trim
 
 ```
-trim x_ss_bcs temp=27: f0_untrimmed_khz=1194.6, fcode=27, qcode=29, f0_khz=1001.5..1002.8, q=2.0027..2.0049, f0_move_over_q_pct=0.076, bw_move_over_f_pct=2.825, sweeps=24
-row f0_trimmed, met on the schematic: 1002.832 kHz (at least 980, at most 1020) at x_ss_bcs temp=27; 3 values from 1001.5 to 1002.8
-row q_trimmed, met on the schematic: 2.0049 (at least 1.8, at most 2.2) at x_ss_bcs temp=27; 3 values from 2.0027 to 2.0049
+trim x_ss_bcs temp=27: f0_untrimmed_khz=1194.8, fcode=27, qcode=29, f0_khz=1001.7..1002.9, q=2.0021..2.0045, f0_move_over_q_pct=0.08, bw_move_over_f_pct=2.798, ap_flat_trimmed_db=0.2814, sweeps=25
+row f0_trimmed, met on the schematic: 1002.939 kHz (at least 980, at most 1020) at x_ss_bcs temp=27; 3 values from 1001.7 to 1002.9
+row q_trimmed, met on the schematic: 2.0045 (at least 1.8, at most 2.2) at x_ss_bcs temp=27; 3 values from 2.0021 to 2.0045
 ```
 
 ### fullscale
 
 ```
-fullscale x_ss_bcs: fcode=27, qcode=29, f0_khz=998.34, thd_f0_db=-51.8..-49.53, agnd_dev_mv=0.747..0.89, sat_margin_mv=-106.1..-64.1
-tone lp at 998.3 kHz
-output 792.0 mVpp
-tone hp at 998.3 kHz
-output 778.2 mVpp
-margin xdvcc1.input: 160 mV at xm3
+fullscale x_ss_bcs: fcode=27, qcode=29, f0_khz=998.5, thd_f0_db=-51.92..-43.97, agnd_dev_mv=0.565..0.79, sat_margin_mv=-104.8..-63, apinv_sink_min_ua=48.01
+tone lp at 998.5 kHz
+output 792.4 mVpp
+tone hp at 998.5 kHz
+output 778.3 mVpp
+tone ap at 998.5 kHz
+output 386.7 mVpp
+margin xdvcc1.input: 161 mV at xm3
 margin xdvcc1.mirror: 41 mV at xml1
-margin xdvcc1.xstage: -82 mV at xmnxc
-margin xdvcc1.zcopy: -106 mV at xmnzc
-margin xdvcc2.input: 154 mV at xm2
+margin xdvcc1.xstage: -81 mV at xmnxc
+margin xdvcc1.zcopy: -105 mV at xmnzc
+margin xdvcc2.input: 155 mV at xm2
 margin xdvcc2.mirror: 41 mV at xml2
-margin xdvcc2.xstage: -86 mV at xmnxc
+margin xdvcc2.xstage: -85 mV at xmnxc
 margin xdvcc2.zcopy: -61 mV at xmnzc
 margin xobuf.amp: 309 mV at xm2
-margin xagnd.amp: 447 mV at xm4
-margin xdvcc1.input: 199 mV at xm1
+margin xagnd.amp: 443 mV at xm4
+margin xapinv.xloop.xamp.amp: 581 mV at xm4
+margin xdvcc1.input: 200 mV at xm1
 margin xdvcc1.mirror: 42 mV at xml2
-margin xdvcc1.xstage: -41 mV at xmnxc
-margin xdvcc1.zcopy: -64 mV at xmnzc
-margin xdvcc2.input: 199 mV at xm2
+margin xdvcc1.xstage: -39 mV at xmnxc
+margin xdvcc1.zcopy: -63 mV at xmnzc
+margin xdvcc2.input: 200 mV at xm2
 margin xdvcc2.mirror: 43 mV at xml2
-margin xdvcc2.xstage: -44 mV at xmnxc
-margin xdvcc2.zcopy: -59 mV at xmnzc
-margin xobuf.amp: 316 mV at xm2
-margin xagnd.amp: 450 mV at xm4
+margin xdvcc2.xstage: -43 mV at xmnxc
+margin xdvcc2.zcopy: -58 mV at xmnzc
+margin xobuf.amp: 317 mV at xm2
+margin xagnd.amp: 446 mV at xm4
+margin xapinv.xloop.xamp.amp: 581 mV at xm4
+margin xdvcc1.input: 201 mV at xm3
+margin xdvcc1.mirror: 42 mV at xml2
+margin xdvcc1.xstage: -44 mV at xmnxc
+margin xdvcc1.zcopy: -67 mV at xmnzc
+margin xdvcc2.input: 196 mV at xm2
+margin xdvcc2.mirror: 43 mV at xml2
+margin xdvcc2.xstage: -48 mV at xmnxc
+margin xdvcc2.zcopy: 124 mV at xmnz
+margin xobuf.amp: 516 mV at xm2
+margin xagnd.amp: 449 mV at xm4
+margin xapinv.xloop.xamp.amp: 579 mV at xm4
 ```
 
 
@@ -262,7 +292,7 @@ margin xagnd.amp: 450 mV at xm4
 ### dvcc
 
 ```
-dvcc x_ff_wcs: idd_ua=133.24, ib_ua=7.5623, alpha=0.99662, gamma=1.0019, alpha_hz=1.695e+08, gamma_hz=4.1572e+07, alpha_mhz=169.5, gamma_mhz=41.572, alpha_ph_mhz=58.92, gamma_ph_mhz=-55.527, beta=0.99652, beta_hz=1.6431e+08, beta_mhz=164.31, beta_ph_mhz=58.898, rx_ohm=55.521, rz_mohm=8.2451, psrr_x_db=94.831, vn_nv=62.308, inz_1k_pa=47.988, inz_100k_pa=6.0999, inz_na=5.599
+dvcc x_ff_wcs: idd_ua=133.24, ib_ua=7.5623, alpha=0.99662, gamma=1.0019, alpha_hz=1.695e+08, gamma_hz=4.1572e+07, alpha_mhz=169.5, gamma_mhz=41.572, alpha_ph_mhz=58.92, gamma_ph_mhz=-55.527, cy1_ff=12.566, beta=0.99652, beta_hz=1.6431e+08, beta_mhz=164.31, beta_ph_mhz=58.898, cy2_ff=11.241, rx_ohm=55.521, rz_mohm=8.2451, cz_ff=26.462, psrr_x_db=94.831, vn_nv=62.308, inz_1k_pa=47.988, inz_100k_pa=6.0999, inz_na=5.599
 ```
 
 ### rbank
@@ -274,7 +304,7 @@ rbank x_ff_wcs: r_min_kohm=12.919, r_mid_kohm=17.227, r_max_kohm=21.819, step_mi
 ### agnd
 
 ```
-agnd x_ff_wcs: iq_ua=164.11, zout_ohm=2.4998..17.104, rail_gain_db=-60.629, psrr_db=60.629, source_limit=-0.074941, isource_ua=74941, sink_limit=0.022103, isink_ua=22103, before=0.99947, peak=1.0195, after=1.0195, overshoot_pct=0.0050041, sine_low=1.0191, sine_high=1.0198, sine_dev_mv=0.354
+agnd x_ff_wcs: iq_ua=155.89, zout_ohm=2.7735..15.574, zout_max_ohm=15.538, rail_gain_db=-63.684, psrr_db=63.684, rail_gain_10m_db=-42.498, psrr_10m_db=42.498, vsg_10m_db=-30.798, follow_lf_db=-0.007697, follow_max_db=-0.007697, peaking_db=0, agnd_unity=3.942e+07, agnd_phase=-90.603, agnd_pm_deg=89.397, agnd_gbw_mhz=39.42, source_limit=-0.036588, isource_ua=36588, sink_limit=0.022121, isink_ua=22121, before=1.0009, peak=1.0209, after=1.0209, overshoot_pct=0.13512, sine_low=1.0205, sine_high=1.0212, sine_dev_mv=0.325
 ```
 
 ### ctl
@@ -294,32 +324,32 @@ row startup_time, met on the schematic: 0.1 us (at most 20) at x_ff_wcs; 2 value
 ### loop
 
 ```
-loop x_ff_wcs: f_unity_ob=2.8188e+07, phase_ob=-104.6, pm_deg=75.403..84.615, gbw_mhz=11.486..28.188, f_unity_ap=1.1486e+07, phase_ap=-95.385
-row loop_pm, met on the schematic: 75.4027 deg (at least 60) at x_ff_wcs; 2 values from 75.403 to 84.615
+loop x_ff_wcs: f_unity_ob=2.8187e+07, phase_ob=-104.59, pm_deg=75.413..82.544, gbw_mhz=10.498..28.187, f_unity_ap=1.0498e+07, phase_ap=-97.456
+row loop_pm, met on the schematic: 75.4133 deg (at least 60) at x_ff_wcs; 2 values from 75.413 to 82.544
 ```
 
 ### step
 
 ```
-step x_ff_wcs: overshoot_pct=0.005..0.023
-row follower_overshoot, met on the schematic: 0.023 % (at most 10) at x_ff_wcs; 2 values from 0.005 to 0.023
+step x_ff_wcs: overshoot_pct=0.024..0.089
+row follower_overshoot, met on the schematic: 0.089 % (at most 10) at x_ff_wcs; 2 values from 0.024 to 0.089
 ```
 
 ### function
 
 ```
-function x_ff_wcs: f0_khz=830.73, q_fit=1.9923, lp_gain_db=-0.028, q_bp=2.0012, shape_err_db=0.0995..0.4671, ap_flat_db=0.7337
-row ap_flat, missed on the schematic: 0.7337 dB (at most 0.5) at x_ff_wcs
-row function_tt, met on the schematic: 0.4671 dB (at most 1) at x_ff_wcs; 5 values from 0.0995 to 0.4671
-row function, met on the schematic: 0.4671 dB (at most 1) at x_ff_wcs; 5 values from 0.0995 to 0.4671
+function x_ff_wcs: f0_khz=830.79, q_fit=1.9926, lp_gain_db=-0.0276, q_bp=2.0009, shape_err_db=0.0807..0.4594, ap_flat_db=0.3967
+row ap_flat, met on the schematic: 0.3967 dB (at most 0.5) at x_ff_wcs
+row function_tt, met on the schematic: 0.4594 dB (at most 1) at x_ff_wcs; 5 values from 0.0807 to 0.4594
+row function, met on the schematic: 0.4594 dB (at most 1) at x_ff_wcs; 5 values from 0.0807 to 0.4594
 ```
 
 ### trim
 
 ```
-trim x_ff_wcs temp=27: f0_untrimmed_khz=826.64, fcode=4, qcode=3, f0_khz=1003.9..1009.9, q=2.0138..2.0143, f0_move_over_q_pct=0.05, bw_move_over_f_pct=2.382, sweeps=25
-row f0_trimmed, met on the schematic: 1009.922 kHz (at least 980, at most 1020) at x_ff_wcs temp=27; 3 values from 1003.9 to 1009.9
-row q_trimmed, met on the schematic: 2.0143 (at least 1.8, at most 2.2) at x_ff_wcs temp=27; 2 values from 2.0138 to 2.0143
+trim x_ff_wcs temp=27: f0_untrimmed_khz=826.73, fcode=4, qcode=3, f0_khz=1004.1..1010, q=2.0129..2.0139, f0_move_over_q_pct=0.052, bw_move_over_f_pct=2.363, ap_flat_trimmed_db=0.6876, sweeps=26
+row f0_trimmed, met on the schematic: 1010.045 kHz (at least 980, at most 1020) at x_ff_wcs temp=27; 3 values from 1004.1 to 1010
+row q_trimmed, met on the schematic: 2.0139 (at least 1.8, at most 2.2) at x_ff_wcs temp=27; 3 values from 2.0129 to 2.0139
 ```
 
 
@@ -328,7 +358,7 @@ row q_trimmed, met on the schematic: 2.0143 (at least 1.8, at most 2.2) at x_ff_
 ### dvcc
 
 ```
-dvcc x_tt_bcs: idd_ua=205.48, ib_ua=11.67, alpha=0.99691, gamma=1.0025, alpha_hz=2.1425e+08, gamma_hz=5.0101e+07, alpha_mhz=214.25, gamma_mhz=50.101, alpha_ph_mhz=86.877, gamma_ph_mhz=-66.27, beta=0.99668, beta_hz=2.0966e+08, beta_mhz=209.66, beta_ph_mhz=86.814, rx_ohm=52.933, rz_mohm=6.4088, psrr_x_db=101.32, vn_nv=69.68, inz_1k_pa=64.105, inz_100k_pa=7.6591, inz_na=6.9477
+dvcc x_tt_bcs: idd_ua=205.48, ib_ua=11.67, alpha=0.99691, gamma=1.0025, alpha_hz=2.1425e+08, gamma_hz=5.0101e+07, alpha_mhz=214.25, gamma_mhz=50.101, alpha_ph_mhz=86.877, gamma_ph_mhz=-66.27, cy1_ff=12.212, beta=0.99668, beta_hz=2.0966e+08, beta_mhz=209.66, beta_ph_mhz=86.814, cy2_ff=11.136, rx_ohm=52.933, rz_mohm=6.4088, cz_ff=26.909, psrr_x_db=101.32, vn_nv=69.68, inz_1k_pa=64.105, inz_100k_pa=7.6591, inz_na=6.9477
 ```
 
 ### rbank
@@ -340,7 +370,7 @@ rbank x_tt_bcs: r_min_kohm=11.028, r_mid_kohm=14.568, r_max_kohm=18.339, step_mi
 ### agnd
 
 ```
-agnd x_tt_bcs: iq_ua=166.43, zout_ohm=3.2835..17.023, rail_gain_db=-61.928, psrr_db=61.928, source_limit=-0.044847, isource_ua=44847, sink_limit=0.014502, isink_ua=14502, before=0.9991, peak=1.0202, after=1.0191, overshoot_pct=5.7158, sine_low=1.0187, sine_high=1.0194, sine_dev_mv=0.358
+agnd x_tt_bcs: iq_ua=162.84, zout_ohm=3.679..15.136, zout_max_ohm=15.102, rail_gain_db=-63.194, psrr_db=63.194, rail_gain_10m_db=-43.436, psrr_10m_db=43.436, vsg_10m_db=-28.942, follow_lf_db=-0.00963, follow_max_db=-0.00963, peaking_db=0, agnd_unity=5.0451e+07, agnd_phase=-107.22, agnd_pm_deg=72.775, agnd_gbw_mhz=50.451, source_limit=-0.021794, isource_ua=21794, sink_limit=0.014496, isink_ua=14496, before=1.0005, peak=1.0206, after=1.0204, overshoot_pct=0.91605, sine_low=1.0201, sine_high=1.0208, sine_dev_mv=0.327
 ```
 
 ### ctl
@@ -360,24 +390,24 @@ row startup_time, met on the schematic: 0 us (at most 20) at x_tt_bcs
 ### loop
 
 ```
-loop x_tt_bcs: f_unity_ob=3.7158e+07, phase_ob=-112.15, pm_deg=67.849..82.38, gbw_mhz=15.883..37.158, f_unity_ap=1.5883e+07, phase_ap=-97.62
-row loop_pm, met on the schematic: 67.8493 deg (at least 60) at x_tt_bcs; 2 values from 67.849 to 82.38
+loop x_tt_bcs: f_unity_ob=3.7157e+07, phase_ob=-112.13, pm_deg=67.874..78.577, gbw_mhz=14.517..37.157, f_unity_ap=1.4517e+07, phase_ap=-101.42
+row loop_pm, met on the schematic: 67.8737 deg (at least 60) at x_tt_bcs; 2 values from 67.874 to 78.577
 ```
 
 ### step
 
 ```
-step x_tt_bcs: overshoot_pct=0.009..4.173
-row follower_overshoot, met on the schematic: 4.173 % (at most 10) at x_tt_bcs; 2 values from 0.009 to 4.173
+step x_tt_bcs: overshoot_pct=0.232..4.01
+row follower_overshoot, met on the schematic: 4.01 % (at most 10) at x_tt_bcs; 2 values from 0.232 to 4.01
 ```
 
 ### function
 
 ```
-function x_tt_bcs: f0_khz=1196.1, q_fit=1.9754, lp_gain_db=-0.034, q_bp=1.9887, shape_err_db=0.1898..0.5092, ap_flat_db=0.8725
-row ap_flat, missed on the schematic: 0.8725 dB (at most 0.5) at x_tt_bcs
-row function_tt, met on the schematic: 0.5092 dB (at most 1) at x_tt_bcs; 5 values from 0.1898 to 0.5092
-row function, met on the schematic: 0.5092 dB (at most 1) at x_tt_bcs; 5 values from 0.1898 to 0.5092
+function x_tt_bcs: f0_khz=1196.2, q_fit=1.9761, lp_gain_db=-0.0333, q_bp=1.9882, shape_err_db=0.1861..0.4934, ap_flat_db=0.3194
+row ap_flat, met on the schematic: 0.3194 dB (at most 0.5) at x_tt_bcs
+row function_tt, met on the schematic: 0.4934 dB (at most 1) at x_tt_bcs; 5 values from 0.1861 to 0.4934
+row function, met on the schematic: 0.4934 dB (at most 1) at x_tt_bcs; 5 values from 0.1861 to 0.4934
 ```
 
 
@@ -386,7 +416,7 @@ row function, met on the schematic: 0.5092 dB (at most 1) at x_tt_bcs; 5 values 
 ### dvcc
 
 ```
-dvcc x_tt_wcs: idd_ua=151.65, ib_ua=8.6081, alpha=0.99612, gamma=1.002, alpha_hz=1.5809e+08, gamma_hz=4.1341e+07, alpha_mhz=158.09, gamma_mhz=41.341, alpha_ph_mhz=56.587, gamma_ph_mhz=-55.131, beta=0.99597, beta_hz=1.5337e+08, beta_mhz=153.37, beta_ph_mhz=56.562, rx_ohm=64.197, rz_mohm=8.0469, psrr_x_db=96.657, vn_nv=72.492, inz_1k_pa=56.046, inz_100k_pa=7.0094, inz_na=6.4214
+dvcc x_tt_wcs: idd_ua=151.65, ib_ua=8.6081, alpha=0.99612, gamma=1.002, alpha_hz=1.5809e+08, gamma_hz=4.1341e+07, alpha_mhz=158.09, gamma_mhz=41.341, alpha_ph_mhz=56.587, gamma_ph_mhz=-55.131, cy1_ff=12.252, beta=0.99597, beta_hz=1.5337e+08, beta_mhz=153.37, beta_ph_mhz=56.562, cy2_ff=10.925, rx_ohm=64.197, rz_mohm=8.0469, cz_ff=26.666, psrr_x_db=96.657, vn_nv=72.492, inz_1k_pa=56.046, inz_100k_pa=7.0094, inz_na=6.4214
 ```
 
 ### rbank
@@ -398,7 +428,7 @@ rbank x_tt_wcs: r_min_kohm=13.065, r_mid_kohm=17.313, r_max_kohm=21.839, step_mi
 ### agnd
 
 ```
-agnd x_tt_wcs: iq_ua=129.21, zout_ohm=3.9716..27.308, rail_gain_db=-59.875, psrr_db=59.875, source_limit=-0.045506, isource_ua=45506, sink_limit=0.014203, isink_ua=14203, before=0.99926, peak=1.0192, after=1.0192, overshoot_pct=0.010011, sine_low=1.0187, sine_high=1.0198, sine_dev_mv=0.564
+agnd x_tt_wcs: iq_ua=126.32, zout_ohm=4.3769..24.391, zout_max_ohm=24.335, rail_gain_db=-63.179, psrr_db=63.179, rail_gain_10m_db=-42.57, psrr_10m_db=42.57, vsg_10m_db=-33.409, follow_lf_db=-0.010899, follow_max_db=-0.010899, peaking_db=0, agnd_unity=3.3236e+07, agnd_phase=-96.541, agnd_pm_deg=83.459, agnd_gbw_mhz=33.236, source_limit=-0.022138, isource_ua=22138, sink_limit=0.014205, isink_ua=14205, before=1.0006, peak=1.0206, after=1.0205, overshoot_pct=0.22028, sine_low=1.02, sine_high=1.021, sine_dev_mv=0.509
 ```
 
 ### ctl
@@ -418,22 +448,22 @@ row startup_time, met on the schematic: 0.1 us (at most 20) at x_tt_wcs; 2 value
 ### loop
 
 ```
-loop x_tt_wcs: f_unity_ob=2.5699e+07, phase_ob=-106.56, pm_deg=73.437..84.779, gbw_mhz=10.446..25.699, f_unity_ap=1.0446e+07, phase_ap=-95.221
-row loop_pm, met on the schematic: 73.437 deg (at least 60) at x_tt_wcs; 2 values from 73.437 to 84.779
+loop x_tt_wcs: f_unity_ob=2.5696e+07, phase_ob=-106.54, pm_deg=73.457..82.116, gbw_mhz=9.4797..25.696, f_unity_ap=9.4797e+06, phase_ap=-97.884
+row loop_pm, met on the schematic: 73.4574 deg (at least 60) at x_tt_wcs; 2 values from 73.457 to 82.116
 ```
 
 ### step
 
 ```
-step x_tt_wcs: overshoot_pct=0.013..0.02
-row follower_overshoot, met on the schematic: 0.02 % (at most 10) at x_tt_wcs; 2 values from 0.013 to 0.02
+step x_tt_wcs: overshoot_pct=0.014..0.127
+row follower_overshoot, met on the schematic: 0.127 % (at most 10) at x_tt_wcs; 2 values from 0.014 to 0.127
 ```
 
 ### function
 
 ```
-function x_tt_wcs: f0_khz=825.81, q_fit=1.9884, lp_gain_db=-0.0295, q_bp=2.0008, shape_err_db=0.1713..0.5131, ap_flat_db=0.7642
-row ap_flat, missed on the schematic: 0.7642 dB (at most 0.5) at x_tt_wcs
-row function_tt, met on the schematic: 0.5131 dB (at most 1) at x_tt_wcs; 5 values from 0.1713 to 0.5131
-row function, met on the schematic: 0.5131 dB (at most 1) at x_tt_wcs; 5 values from 0.1713 to 0.5131
+function x_tt_wcs: f0_khz=825.92, q_fit=1.989, lp_gain_db=-0.029, q_bp=2.0003, shape_err_db=0.1719..0.4985, ap_flat_db=0.4237
+row ap_flat, met on the schematic: 0.4237 dB (at most 0.5) at x_tt_wcs
+row function_tt, met on the schematic: 0.4985 dB (at most 1) at x_tt_wcs; 5 values from 0.1719 to 0.4985
+row function, met on the schematic: 0.4985 dB (at most 1) at x_tt_wcs; 5 values from 0.1719 to 0.4985
 ```
