@@ -56,41 +56,56 @@ none of the drawn blocks.
 
 The row figures come from `signoff run signoff/gunbiq.toml`, the run of `make check`, at tt,
 ss_cold (ss, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 3.6 V, 85 C, bcs passives), with
-10 fixed-seed mismatch samples at tt. Its verdict is SIGNOFF PASS, with every row met but
-the two stretch rows, which gate nothing. thd_f0 is the project's own row.
+10 fixed-seed mismatch samples at tt. Its verdict is SIGNOFF PASS, with every row met,
+the two stretch rows too. thd_f0 and supply_current_corners are the project's own rows.
 
 | row | limit | worst figure | worst at | view | run |
 |---|---|---|---|---|---|
-| f0_trimmed | 980 to 1020 kHz | 992.2 kHz | tt and ss_cold, read at 3.0 V | extracted core | trim bench, make check |
-| f0_trimmed_mc | 980 to 1020 kHz | 1009.5 kHz | tt, sample 2 | extracted core | trim bench, make check |
-| f0_drift | -6 to +6 % | -1.08 % | ss_cold | extracted core | drift bench, make check |
+| f0_trimmed | 980 to 1020 kHz | 992.4 kHz | tt, read at 3.0 V | extracted core | trim bench, make check |
+| f0_trimmed_mc | 980 to 1020 kHz | 990.6 kHz | tt, sample 8, read at 3.0 V | extracted core | trim bench, make check |
+| f0_drift | -6 to +6 % | -1.09 % | ss_cold, 85 C | extracted core | drift bench, make check |
 | q_trimmed | 1.8 to 2.2 | 2.011 | tt, read at 3.6 V | extracted core | trim bench, make check |
-| q_trimmed_mc | 1.8 to 2.2 | 1.984 | tt, sample 8 | extracted core | trim bench, make check |
-| psrr_100k | at least 40 dB | 76.7 dB | ss_cold | extracted core | psrr bench, make check |
-| psrr_100k_mc | at least 40 dB | 59.0 dB | tt, sample 10 | extracted core | psrr bench, make check |
-| thd | at most -50 dB | -78.1 dB | ff_hot | extracted core | thd bench, make check |
-| noise | at most 200 uVrms | 194.4 uVrms | ff_hot, HP | extracted core | noise bench, make check |
-| supply_current | at most 1.2 mA | 0.891 mA | tt | extracted core | idd bench, make check |
-| function_tt | at most 1.0 dB | 0.509 dB | tt | extracted core | function bench, make check |
-| function | at most 1.0 dB | 0.530 dB | ss_cold | extracted core | function bench, make check |
+| q_trimmed_mc | 1.8 to 2.2 | 1.984 | tt, sample 9 | extracted core | trim bench, make check |
+| psrr_100k | at least 40 dB | 76.6 dB | ss_cold | extracted core | psrr bench, make check |
+| psrr_100k_mc | at least 40 dB | 67.1 dB | tt, sample 5 | extracted core | psrr bench, make check |
+| thd | at most -50 dB | -78.0 dB | ff_hot | extracted core | thd bench, make check |
+| noise | at most 200 uVrms | 194.8 uVrms | ff_hot, HP | extracted core | noise bench, make check |
+| supply_current | at most 1.2 mA | 0.819 mA | tt | extracted core | idd bench, make check |
+| function_tt | at most 1.0 dB | 0.494 dB | tt | extracted core | function bench, make check |
+| function | at most 1.0 dB | 0.504 dB | ss_cold | extracted core | function bench, make check |
 | loop_pm | at least 60 deg | 66.8 deg | ff_hot, obuf | schematic | loop bench, make check |
-| follower_overshoot | at most 10 % | 4.93 % | ff_hot, DVCC+ X | extracted core | step bench, make check |
+| follower_overshoot | at most 10 % | 4.85 % | ff_hot, DVCC+ X | extracted core | step bench, make check |
 | startup_current | at least 1 uA | 7.53 uA | ss_cold | schematic | startup bench, make check |
 | startup_time | at most 20 us | 0.1 us | ss_cold | schematic | startup bench, make check |
-| thd_f0 (own row) | at most -46 dB | -48.6 dB | ff_hot, LP | extracted core | thd bench, make check |
-| model_f0 | at most 3 % | 0.228 % | ff_hot, F code 0 | model against extracted core | model bench, make check |
-| psrr_10m (stretch) | at least 30 dB | 21.7 dB, missed | ss_cold | extracted core | psrr bench, make check |
-| ap_flat (stretch) | at most 0.5 dB | 1.04 dB, missed | ff_hot | extracted core | function bench, make check |
+| thd_f0 (own row) | at most -46 dB | -48.7 dB | ff_hot, LP | extracted core | thd bench, make check |
+| supply_current_corners (own row) | at most 1.2 mA | 1.105 mA | ff_hot | extracted core | idd bench, make check |
+| model_f0 | at most 3 % | 0.210 % | ff_hot, F code 0 | model against extracted core | model bench, make check |
+| psrr_10m (stretch) | at least 30 dB | 36.1 dB | ss_cold | extracted core | psrr bench, make check |
+| ap_flat (stretch) | at most 0.5 dB | 0.315 dB | ss_cold | extracted core | function bench, make check |
+
+Revision B of the AGND buffer and the all-pass inverter brought in both stretch rows and
+cut the supply current at ff_hot from 1.205 to 1.105 mA. The AGND buffer returns its
+source-side Miller current through a common gate, so no capacitor ties the gate of its
+source device to AGND, and the inverter has its own amplifier (apamp) with its output stage
+at 6 IB and a gain of 1.10, which matches the excess damping that the conveyors add (doc/
+design-notes.md). Three aims of revision B are not met and stand in signoff/pending with
+their measured figures: 50 mV of saturation margin on the conveyors' X stage, Z copy and
+mirror at full scale (-115.2 mV at ff_hot), an output noise of 180 uVrms (194.8 uVrms), and
+0.4 dB of all-pass flatness at every code (0.58 dB at the trimmed codes at ss_cold). The
+first two need a change of the conveyor's X stage, which the design notes analyse.
+
+The psrr bench also prints the output offset from VCM: 0.64 to 1.38 mV over the corners
+and -18.2 to +23.0 mV over the 10 mismatch samples at tt (make check, extracted core).
 
 The production trim at 3.3 V and 27 C found these codes (trim bench, make check, extracted
 core). The codes are held while f0 and Q are read at 3.0, 3.3 and 3.6 V. At ff_hot the Q
 code is one short of the end of the R1 bank.
 
-| corner | untrimmed f0 | F code | Q code | f0 move over all Q codes | bandwidth move over all F codes |
-|---|---|---|---|---|---|
-| tt | 978.5 kHz | 14 (13 to 14 over mismatch) | 15 (13 to 14) | 0.06 % | 2.5 % |
-| ss_cold | 819.7 kHz | 4 | 3 | 0.04 % | 2.2 % |
-| ff_hot | 1188.4 kHz | 27 | 30 | 0.08 % | 3.0 % |
+| corner | untrimmed f0 | F code | Q code | f0 move over all Q codes | bandwidth move over all F codes | all-pass flatness |
+|---|---|---|---|---|---|---|
+| tt | 978.7 kHz | 14 (13 to 14 over mismatch) | 15 (13 to 15) | 0.06 % | 2.5 % | 0.30 dB (0.27 to 0.35) |
+| ss_cold | 819.8 kHz | 4 | 3 | 0.05 % | 2.2 % | 0.58 dB |
+| ff_hot | 1188.5 kHz | 27 | 30 | 0.08 % | 2.9 % | 0.45 dB |
 
 The drawn blocks, each judged alone in its own configuration (`make check`):
 
@@ -124,10 +139,14 @@ bank, schematic bias, AGND buffer and control). The dvcc bench takes IB from the
 | dvcc | input noise at 100 kHz | 40 nV/rtHz | 76.2 nV/rtHz, missed | ff_hot |
 | rbank | code step, R2/R3 bank | 0.8 to 2.4 % | 1.30 to 2.18 % | |
 | rbank | switch share of the segment | 0.1 | 0.051 | ff_hot |
-| agnd | quiescent current | 150 uA | 216.5 uA, missed | ff_hot |
-| agnd | output impedance to 2 MHz | 30 ohm | 29.9 ohm | ss_cold |
-| agnd | rail rejection | 40 dB | 60.4 dB | ss_cold |
+| agnd | quiescent current | 150 uA | 208.6 uA, missed | ff_hot |
+| agnd | output impedance to 2 MHz | 30 ohm | 24.6 ohm | ss_cold |
+| agnd | rail rejection at 100 kHz | 40 dB | 62.5 dB | ff_hot |
+| agnd | rail rejection at 10 MHz | none | 42.7 dB | ss_cold |
+| agnd | loop phase margin, from H/(1 - H) | none | 75.6 deg | ff_hot |
+| agnd | VCM-to-AGND peaking | 1 dB | 0 dB | |
 | ctl | decode errors | 0 | 0 | |
+| apinv | supply current (idd bench, make check) | 180 uA | 102.4 uA | ff_hot |
 
 The conveyor's input noise budget is missed, but the output noise row is met, because
 the noise that counts is the Z current noise of the X stage (see doc/design-notes.md).
@@ -136,9 +155,13 @@ was set to keep the sum of f0/fp in the filter loop under 0.03, and the phase at
 still gives an equivalent pole of 56 MHz for alpha against a lead of 52 MHz for gamma, so
 the function and Q rows hold.
 
-The full-scale tone at the trimmed f0 gives -48.6 dB at worst (ff_hot, LP), with AGND
-moving by at most 1.4 mV (thd bench, make check). `make crossings` runs each block's
-shortest bench at six crossings of the ranges and writes results/crossings.md.
+The full-scale tone at the trimmed f0 gives -48.7 dB at worst (ff_hot, LP), with AGND
+moving by at most 1.15 mV (thd bench, make check). `make crossings` runs each block's
+shortest bench at six crossings of the ranges and writes results/crossings.md. Its
+fullscale bench plays 400 mVpp at the trimmed f0 in LP, HP and AP and prints the least
+VDS - VDSAT of every signal-path device and the least current in the all-pass inverter's
+sink (25.1 uA at x_ss_cold). On the extracted core, `signoff sim crossings/crossings.toml
+fullscale --corner ff_hot` gives the -115.2 mV of the open headroom item.
 
 The model of the macro replaces each DVCC+ by the Verilog-A element of model/dvcc.va
 (alpha, beta, gamma with its zero and pole, the equivalent poles of alpha and beta from
@@ -246,9 +269,9 @@ planted logic faults are transistor-level slips in that decoder.
 
 | path | contents |
 |---|---|
-| cells/src/*.cir | hand-written transistor netlists of the xschem leaves (dvcc, opamp, agnd, bias), a reason beside every device |
+| cells/src/*.cir | hand-written transistor netlists of the xschem leaves (dvcc, opamp, apamp, agnd, bias), a reason beside every device |
 | cells/*.sch | xschem schematics generated from cells/src by cells/schgen.py |
-| cells/*.spice | hand-written blocks (banks, capacitors, switches, control, steering, all-pass inverter) and the top level, cells/gunbiq.spice |
+| cells/*.spice | hand-written blocks (banks, capacitors, switches, control, steering, the all-pass inverter around apamp) and the top level, cells/gunbiq.spice |
 | benches/ | ngspice decks and the command benches of every row |
 | measure/ | f0 fit, band-pass Q, shape error, THD, overshoot, settling and phase margin |
 | trim/ | the production trim (python3 -m trim), its testers, its shared simulator and the trim-sweep report |

@@ -124,44 +124,50 @@ the run of the datasheet's benches at the same corners.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
-| f0 before trim | codes 15/15, 3.3 V, 27 C | 819.7 | 978.5 | 1188.4 | kHz | extracted core | trim bench, make check |
-| f0 after trim | 3.0 to 3.6 V, 27 C | 992.2 | 994.6 | 1000.1 | kHz | extracted core | trim bench, make check |
+| f0 before trim | codes 15/15, 3.3 V, 27 C | 819.8 | 978.7 | 1188.5 | kHz | extracted core | trim bench, make check |
+| f0 after trim | 3.0 to 3.6 V, 27 C | 992.4 | 994.8 | 1000.3 | kHz | extracted core | trim bench, make check |
 | f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 991.3 | | 1009.8 | kHz | extracted core | trim bench, make trim-sweep |
 | F code found | 3.3 V, 27 C | 4 | 14 | 27 | | extracted core | trim bench, make check |
 | band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.968 | 1.976 | 1.981 | | extracted core | model bench, make check |
-| band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.996 | 2.010 | 2.011 | | extracted core | trim bench, make check |
+| band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.995 | 2.010 | 2.011 | | extracted core | trim bench, make check |
 | band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.984 | | 2.016 | | extracted core | trim bench, make trim-sweep |
 | Q code found | 3.3 V, 27 C | 3 | 15 | 30 | | extracted core | trim bench, make check |
-| f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.08 | | +0.90 | % | extracted core | drift bench, make check |
-| rail rejection at 100 kHz | low-pass, codes 15/15 | 76.7 | 77.6 | 78.3 | dB | extracted core | psrr bench, make check |
-| rail rejection at 100 kHz, mismatch | tt, 10 samples | 59.0 | | 75.8 | dB | extracted core | psrr bench, make check |
-| rail rejection at 10 MHz (stretch, at least 30 dB, missed) | low-pass, codes 15/15 | 21.7 | 22.8 | 24.3 | dB | extracted core | psrr bench, make check |
-| THD at 100 kHz | 400 mVpp low-pass tone from 50 ohm, trimmed | -91.5 | -86.0 | -78.1 | dB | extracted core | thd bench, make check |
-| THD at f0 | 400 mVpp tone at the trimmed f0, low-pass and high-pass | -56.1 | -55.9 | -48.6 | dB | extracted core | thd bench, make check |
-| AGND excursion | the same tones at f0 | 0.52 | 0.91 | 1.40 | mV | extracted core | thd bench, make check |
-| output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 135.1 | 164.2 | 194.4 | uVrms | extracted core | noise bench, make check |
-| output noise density at 100 kHz | trimmed, tt, over the five modes | 122.7 | | 126.0 | nV/rtHz | extracted core | noise bench, make datasheet |
-| supply current | all-pass (every block on), after power-up | 0.659 | 0.891 | 1.205 | mA | extracted core | idd bench, make datasheet (tt also make check) |
+| f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.09 | | +0.90 | % | extracted core | drift bench, make check |
+| rail rejection at 100 kHz | low-pass, codes 15/15 | 76.6 | 77.5 | 78.1 | dB | extracted core | psrr bench, make check |
+| rail rejection at 100 kHz, mismatch | tt, 10 samples | 67.1 | | 79.9 | dB | extracted core | psrr bench, make check |
+| rail rejection at 10 MHz (stretch, at least 30 dB) | low-pass, codes 15/15 | 36.1 | 37.0 | 38.1 | dB | extracted core | psrr bench, make check |
+| output offset from VCM | low-pass operating point | 0.64 | 0.92 | 1.38 | mV | extracted core | psrr bench, make check |
+| output offset from VCM, mismatch | tt, 10 samples | -18.2 | | +23.0 | mV | extracted core | psrr bench, make check |
+| THD at 100 kHz | 400 mVpp low-pass tone from 50 ohm, trimmed | -91.6 | | -78.0 | dB | extracted core | thd bench, make check |
+| THD at f0 | 400 mVpp tone at the trimmed f0, low-pass and high-pass | -56.1 | -55.9 | -48.7 | dB | extracted core | thd bench, make check |
+| AGND excursion | the same tones at f0 | | | 1.15 | mV | extracted core | thd bench, make check |
+| output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 132.3 | 164.6 | 194.8 | uVrms | extracted core | noise bench, make check |
+| output noise density at 100 kHz | trimmed, tt, over the five modes | 122.7 | | 126.4 | nV/rtHz | extracted core | noise bench, make datasheet |
+| supply current | all-pass (every block on) with every mode and trim pin high, after power-up | 0.607 | 0.819 | 1.105 | mA | extracted core | idd bench, make check |
 | current of each DVCC+ | the same | 132.8 | 175.7 | 233.5 | uA | extracted core | idd bench, make datasheet |
 | current of the output buffer | the same | 159.1 | 210.5 | 280.0 | uA | schematic block in the extracted core | idd bench, make datasheet |
-| current of the all-pass inverter | the same | 112.1 | 147.7 | 195.8 | uA | schematic block in the extracted core | idd bench, make datasheet |
-| current of the AGND buffer | the same | 93.6 | 145.7 | 216.5 | uA | schematic block in the extracted core | idd bench, make datasheet |
+| current of the all-pass inverter | the same | 58.6 | 77.3 | 102.4 | uA | schematic block in the extracted core | idd bench, make datasheet |
+| current of the AGND buffer | the same | 93.2 | 142.4 | 208.5 | uA | schematic block in the extracted core | idd bench, make datasheet |
 | current of the reference | the same | 19.8 | 25.9 | 34.2 | uA | schematic block in the extracted core | idd bench, make datasheet |
-| current of the pin pull-downs | every mode pin high | 9.2 | 10.2 | 11.4 | uA | extracted core | idd bench, make datasheet |
+| current of the pin pull-downs | every mode and trim pin high | 10.8 | 11.9 | 13.2 | uA | extracted core | idd bench, make datasheet |
 | input range | THD at f0 as above | | 400 | | mVpp | extracted core | thd bench, make check |
 | output swing | low-pass tone at f0, 400 mVpp in | | 800 | | mVpp | extracted core | thd bench, make check |
-| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.51 | 0.53 | dB | extracted core | function bench, make check |
-| all-pass flatness to 2 MHz (stretch, at most 0.5 dB, missed) | from the 1 kHz gain | 0.93 | 0.97 | 1.04 | dB | extracted core | function bench, make check |
+| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.49 | 0.50 | dB | extracted core | function bench, make check |
+| all-pass flatness to 2 MHz (stretch, at most 0.5 dB) | from the 1 kHz gain, codes 15/15 | 0.30 | 0.30 | 0.31 | dB | extracted core | function bench, make check |
+| all-pass flatness to 2 MHz | the same at the trimmed codes | 0.30 | 0.30 | 0.58 | dB | extracted core | trim bench, make check |
 | output buffer phase margin | follower into 5 pF | 66.8 | 70.9 | 74.7 | deg | schematic | loop bench, make check |
-| all-pass inverter phase margin | | 82.1 | 83.7 | 84.9 | deg | schematic | loop bench, make check |
-| follower overshoot | 20 mV step, each DVCC+ X and AGND | | 1.37 | 4.93 | % | extracted core | step bench, make check |
+| all-pass inverter phase margin | 0.6 pF of switches on its output | 78.0 | 80.5 | 82.6 | deg | schematic | loop bench, make check |
+| follower overshoot | 20 mV step, each DVCC+ X and AGND | | 1.21 | 4.85 | % | extracted core | step bench, make check |
 | reference current | after 1 us and 1 ms rail ramps | 7.53 | 9.94 | 13.20 | uA | schematic | startup bench, make check |
 | start-up time | from the end of each ramp to within 2 % | | 0 | 0.1 | us | schematic | startup bench, make check |
-| model f0 error | F codes 0, 15 and 31 at Q code 15, each corner | 0.008 | 0.211 | 0.228 | % | model against extracted core | model bench, make check |
+| model f0 error | F codes 0, 15 and 31 at Q code 15, each corner | 0.008 | | 0.210 | % | model against extracted core | model bench, make check |
 | model band-pass Q error | codes 15/15 | -0.83 | -0.11 | +0.48 | % | model against extracted core | model bench, make check |
 
-The supply current is specified at typical (at most 1.2 mA, 0.891 mA met). At ff_hot every
-block draws more, and the total reaches 1.205 mA with every pin high.
+The supply current is specified at typical (at most 1.2 mA, 0.819 mA met), and the
+project's own row holds it under 1.2 mA at every corner (1.105 mA at ff_hot, where every
+block draws more). An all-pass tone of 400 mVpp at the trimmed f0 at ss_cold leaves at
+least 25.0 uA in the inverter's output sink and gives -46.9 dB THD (fullscale bench,
+`signoff sim crossings/crossings.toml fullscale --corner ss_cold`, extracted core).
 
 ## Typical performance curves
 
@@ -171,9 +177,10 @@ block draws more, and the total reaches 1.205 mA with every pin high.
 
 ![Rail rejection](datasheet_psrr.png)
 
-The rail rejection is above 76 dB at 100 kHz, 36.6 to 42.3 dB at 1 MHz, 34.7 to 35.9 dB
-at 2 MHz and 16.7 to 18.7 dB at 20 MHz over the three corners (psrr bench, make
-datasheet). The cause of the fall between 300 kHz and 1 MHz was not analysed.
+The rail rejection is above 76 dB at 100 kHz, 53.1 to 55.0 dB at 1 MHz, 50.3 to 51.7 dB
+at 2 MHz, 36.1 to 38.1 dB at 10 MHz and 29.6 to 31.3 dB at 20 MHz over the three corners
+(psrr bench, make datasheet). Above 1 MHz the AGND buffer's rail dominates, and it reaches
+VOUT through 1 - H_LP.
 
 ![Trim yield on model dice](datasheet_trim_yield.png)
 
@@ -197,10 +204,12 @@ level is not drawn.
 
 ## Limitations
 
-- The two stretch figures are missed: rail rejection at 10 MHz and all-pass flatness to
-  2 MHz (see the table).
 - At the hot corners a full-scale tone at f0 takes the X and Z cascodes of the conveyors
-  into triode for about 0.1 V at the signal peaks. THD at f0 stays below -46 dB.
+  into triode for about 0.1 V at the signal peaks (-115.2 mV at ff_hot). THD at f0 stays
+  below -46 dB.
+- The all-pass flatness is 0.30 to 0.31 dB at codes 15/15 but reaches 0.58 dB at the
+  codes that the trim finds at ss_cold, because the conveyors' excess damping follows the
+  R1 and R2 codes and the inverter's gain of 1.10 is fixed.
 - C1 and C2 are two separate common-centroid arrays, so their 0.5 % match depends on a top
   level that is not drawn, and it is not measured. The kit's density rules are
   chip-level and are not met by the blocks alone.
