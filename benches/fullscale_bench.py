@@ -62,8 +62,10 @@ def cell_library():
     devices. Its nets keep their schematic names, so the terminal voltages are still read
     from the view that was simulated.
     """
+    netlists = [ROOT / "cells" / "gunbiq.spice", ROOT / "cells" / "apinv.spice"]
+    netlists += sorted((ROOT / "build" / "netlist").glob("*.spice"))
     cells = {}
-    for netlist in [ROOT / "cells" / "gunbiq.spice", ROOT / "cells" / "apinv.spice", *sorted((ROOT / "build" / "netlist").glob("*.spice"))]:
+    for netlist in netlists:
         cells.update(subcircuits(netlist))
     return cells
 
