@@ -161,7 +161,10 @@ shortest bench at six crossings of the ranges and writes results/crossings.md. I
 fullscale bench plays 400 mVpp at the trimmed f0 in LP, HP and AP and prints the least
 VDS - VDSAT of every signal-path device and the least current in the all-pass inverter's
 sink (25.1 uA at x_ss_cold). On the extracted core, `signoff sim crossings/crossings.toml
-fullscale --corner ff_hot` gives the -115.2 mV of the open headroom item.
+fullscale --corner ff_hot` gives the -115.2 mV of the open headroom item. The same
+configuration holds two benches that you run on their own with `signoff sim`: noisesplit
+splits the output noise in HP by device (run it with --schematic for the devices' names),
+and wellcap adds the input wells' junction capacitance that the extraction leaves out.
 
 The model of the macro replaces each DVCC+ by the Verilog-A element of model/dvcc.va
 (alpha, beta, gamma with its zero and pole, the equivalent poles of alpha and beta from

@@ -202,11 +202,12 @@ signoff/pending.
 - Revision A at the low peak of X in LP (`signoff sim crossings/crossings.toml fullscale
   --corner ff_hot,ss_cold --schematic`): XMNXC -93 mV and XMNX +103 mV, XMNZC -116 mV and
   XMNZ +130 mV at ff_hot; XMNX -13 mV and the mirror XML1/XML2 +9 mV at ss_cold.
-- The noise split at ff_hot in HP (codes 27/30, schematic, 195.3 uVrms): DVCC1 66.7 % of the
-  output noise power, of which XMNX and XMNZ 20.0 % (79 % of it flicker), XRNX and XRNZ
-  15.2 %, XML1 and XML2 12.1 % (49 % flicker), XRPX and XRPZ 6.3 %, XMPX and XMPZ 4.6 %,
-  the input devices 3.6 %; DVCC2 23.6 %, the output buffer 3.2 %, the AGND buffer 3.1 %, the
-  banks 3.2 %.
+- The noise split at ff_hot in HP (noisesplit bench, `signoff sim crossings/crossings.toml
+  noisesplit --corner ff_hot --schematic`, codes 27/29, 194.8 uVrms): DVCC1 66.6 % of the
+  output noise power, of which XMNX and XMNZ 20.0 % (80 % of it flicker), XRNX and XRNZ
+  15.1 %, XML1 and XML2 12.1 % (50 % flicker), XRPX and XRPZ 6.2 %, XMPX and XMPZ 4.6 %;
+  DVCC2 23.4 %, the AGND buffer 3.5 %, the output buffer 3.2 %, the banks 3.2 %. The
+  attempts below were split the same way on their own schematics after their own trim.
 - Attempt 1, no NMOS cascodes in the X stage and the Z copy. Drivers of 96u/1u with 4.6 kohm
   of degeneration: rZ 0.66 to 0.84 Mohm, the alpha pole 44 to 61 MHz, follower overshoot up
   to 13.2 %, and the Q target beyond the R1 bank at ff_hot. Drivers of 192u/2u with 2.34
