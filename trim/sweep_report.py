@@ -18,7 +18,7 @@ BENCH = "trim"
 GROUPS = {"corners": ("ss_cold", "ff_hot"), "tt": ("tt",)}
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 SUPPLIES = ("3.0", "3.3", "3.6")
-SINGLE = ("f0_untrimmed_khz", "fcode", "qcode", "f0_move_over_q_pct", "bw_move_over_f_pct", "sweeps")
+SINGLE = ("f0_untrimmed_khz", "fcode", "qcode", "f0_move_over_q_pct", "bw_move_over_f_pct", "ap_flat_trimmed_db", "sweeps")
 PER_SUPPLY = ("f0_khz", "q")
 F0_LIMITS = (F_TARGET * (1 - F0_TOLERANCE) / 1e3, F_TARGET * (1 + F0_TOLERANCE) / 1e3)
 
@@ -206,7 +206,8 @@ def die_row(run):
     q = " / ".join(cell(run.value("q", supply), 3) for supply in SUPPLIES)
     return (
         f"| {run.label} | {cell(run.value('f0_untrimmed_khz'), 1)} | {cell(run.value('fcode'), 0)} | "
-        f"{cell(run.value('qcode'), 0)} | {f0} | {q} | {cell(run.value('sweeps'), 0)} | `{run.name}` |"
+        f"{cell(run.value('qcode'), 0)} | {f0} | {q} | {cell(run.value('ap_flat_trimmed_db'), 2)} | "
+        f"{cell(run.value('sweeps'), 0)} | `{run.name}` |"
     )
 
 
@@ -254,8 +255,9 @@ def render(base, runs):
         "",
         "## Dice",
         "",
-        "| die | untrimmed f0 (kHz) | F code | Q code | f0 at 3.0 / 3.3 / 3.6 V (kHz) | Q at 3.0 / 3.3 / 3.6 V | sweeps | run |",
-        "|---|---|---|---|---|---|---|---|",
+        "| die | untrimmed f0 (kHz) | F code | Q code | f0 at 3.0 / 3.3 / 3.6 V (kHz) | Q at 3.0 / 3.3 / 3.6 V "
+        "| all-pass flatness (dB) | sweeps | run |",
+        "|---|---|---|---|---|---|---|---|---|",
         *[die_row(run) for run in runs],
         "",
         "## Failures",

@@ -10,7 +10,7 @@ def bench_log(untrimmed, fcode, qcode, f0s, qs, sweeps=24):
     lines = [f"f0_untrimmed_khz = {untrimmed:.3f}", f"fcode = {fcode}", f"qcode = {qcode}"]
     for supply, f0, q in zip(SUPPLIES, f0s, qs):
         lines += [f"supply {supply} V", f"f0_khz = {f0:.3f}", f"q = {q:.4f}"]
-    lines += ["f0_move_over_q_pct = 0.058", "bw_move_over_f_pct = 2.498", f"sweeps = {sweeps}"]
+    lines += ["f0_move_over_q_pct = 0.058", "bw_move_over_f_pct = 2.498", "ap_flat_trimmed_db = 0.3047", f"sweeps = {sweeps}"]
     return "\n".join(lines) + "\n"
 
 

@@ -126,7 +126,7 @@ the run of the datasheet's benches at the same corners.
 |---|---|---|---|---|---|---|---|
 | f0 before trim | codes 15/15, 3.3 V, 27 C | 819.8 | 978.7 | 1188.5 | kHz | extracted core | trim bench, make check |
 | f0 after trim | 3.0 to 3.6 V, 27 C | 992.4 | 994.8 | 1000.3 | kHz | extracted core | trim bench, make check |
-| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 991.3 | | 1009.8 | kHz | extracted core | trim bench, make trim-sweep |
+| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 990.5 | | 1009.4 | kHz | extracted core | trim bench, make trim-sweep |
 | F code found | 3.3 V, 27 C | 4 | 14 | 27 | | extracted core | trim bench, make check |
 | band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.968 | 1.976 | 1.981 | | extracted core | model bench, make check |
 | band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.995 | 2.010 | 2.011 | | extracted core | trim bench, make check |
