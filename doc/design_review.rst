@@ -341,7 +341,8 @@ extraction and the other blocks from their schematics, unless a line says otherw
      - The output noise reads 194.4 uVrms at ff_hot in HP against the 200 uVrms row.
      - Not fixed. The attempts that reached 168.9 and 173.4 uVrms lost THD at f0 or
        headroom. Open as noise-margin in signoff/pending.
-     - noise bench, row noise (make check). Noise split by device in the design notes.
+     - noise bench, row noise (make check): 194.8 uVrms at ff_hot in HP. The noisesplit
+       bench splits it by device (design notes).
    * - RB3
      - moderate
      - Rail rejection at 10 MHz reads 21.7 dB at ss_cold (stretch row 30 dB), and the AGND
