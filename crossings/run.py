@@ -22,6 +22,7 @@ CORNERS = {
 }
 BLOCK_BENCHES = ("dvcc", "rbank", "agnd", "ctl", "startup", "loop", "step", "function")
 JOBS = [(bench, corner) for corner in CORNERS for bench in BLOCK_BENCHES]
+FULLSCALE_LINES = ("tone", "output", "thd_f0_db", "sat_margin_mv", "apinv_sink", "margin ")
 JOBS += [("trim", "x_ss_bcs"), ("trim", "x_ff_wcs"), ("fullscale", "x_ss_cold"), ("fullscale", "x_ss_bcs")]
 
 
@@ -36,7 +37,7 @@ def run(job):
     if bench == "fullscale":
         log = out / "spec" / bench / corner / "command.log"
         if log.exists():
-            lines += [line for line in log.read_text().splitlines() if line.startswith(("tone", "output", "margin "))]
+            lines += [line for line in log.read_text().splitlines() if line.startswith(FULLSCALE_LINES)]
         else:
             lines.append(f"no command log at {log}")
     return job, lines

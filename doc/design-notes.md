@@ -313,3 +313,7 @@ which takes a design review first.
   (apinv_sink_min_ua, fullscale bench, `signoff sim crossings/crossings.toml fullscale
   --corner ss_cold`, extracted core). At f0, VF follows VINV, so R1 carries little of the
   peak, and the feedback resistor loads the stage most.
+- The crossings run plays the same all-pass tone: THD at VOUT is -47.0 dB at x_ss_cold and
+  -44.0 dB at x_ss_bcs (results/crossings.md, schematic), where the conveyors' cascodes
+  also run out of headroom (sat_margin_mv -66.6 mV). No row judges all-pass THD at f0; the
+  own row thd_f0 covers low-pass and high-pass.

@@ -78,10 +78,13 @@ row function, met on the schematic: 0.5061 dB (at most 1) at x_ss_cold; 5 values
 fullscale x_ss_cold: fcode=4, qcode=3, f0_khz=1007.7, thd_f0_db=-54.72..-47.04, agnd_dev_mv=0.847..1.166, sat_margin_mv=-12.9..2.5, apinv_sink_min_ua=25.12
 tone lp at 1007.7 kHz
 output 807.6 mVpp
+thd_f0_db = -50.04
 tone hp at 1007.7 kHz
 output 793.7 mVpp
+thd_f0_db = -54.72
 tone ap at 1007.7 kHz
 output 427.2 mVpp
+thd_f0_db = -47.04
 margin xdvcc1.input: 288 mV at xm1
 margin xdvcc1.mirror: 9 mV at xml1
 margin xdvcc1.xstage: -13 mV at xmnx
@@ -93,6 +96,7 @@ margin xdvcc2.zcopy: -7 mV at xmnz
 margin xobuf.amp: 449 mV at xm2
 margin xagnd.amp: 582 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
+sat_margin_mv = -12.9
 margin xdvcc1.input: 300 mV at xm1
 margin xdvcc1.mirror: 9 mV at xml1
 margin xdvcc1.xstage: 3 mV at xmnx
@@ -104,6 +108,7 @@ margin xdvcc2.zcopy: 11 mV at xmnz
 margin xobuf.amp: 458 mV at xm2
 margin xagnd.amp: 584 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
+sat_margin_mv = 2.5
 margin xdvcc1.input: 358 mV at xm3
 margin xdvcc1.mirror: 9 mV at xml1
 margin xdvcc1.xstage: -2 mV at xmnx
@@ -115,6 +120,8 @@ margin xdvcc2.zcopy: 9 mV at xmnz
 margin xobuf.amp: 644 mV at xm2
 margin xagnd.amp: 585 mV at xm4
 margin xapinv.xloop.xamp.amp: 657 mV at xm4
+sat_margin_mv = -2.0
+apinv_sink_min_ua = 25.12
 ```
 
 
@@ -247,10 +254,13 @@ row q_trimmed, met on the schematic: 2.0045 (at least 1.8, at most 2.2) at x_ss_
 fullscale x_ss_bcs: fcode=27, qcode=29, f0_khz=998.5, thd_f0_db=-51.92..-43.97, agnd_dev_mv=0.565..0.79, sat_margin_mv=-104.8..-63, apinv_sink_min_ua=48.01
 tone lp at 998.5 kHz
 output 792.4 mVpp
+thd_f0_db = -49.58
 tone hp at 998.5 kHz
 output 778.3 mVpp
+thd_f0_db = -51.92
 tone ap at 998.5 kHz
 output 386.7 mVpp
+thd_f0_db = -43.97
 margin xdvcc1.input: 161 mV at xm3
 margin xdvcc1.mirror: 41 mV at xml1
 margin xdvcc1.xstage: -81 mV at xmnxc
@@ -262,6 +272,7 @@ margin xdvcc2.zcopy: -61 mV at xmnzc
 margin xobuf.amp: 309 mV at xm2
 margin xagnd.amp: 443 mV at xm4
 margin xapinv.xloop.xamp.amp: 581 mV at xm4
+sat_margin_mv = -104.8
 margin xdvcc1.input: 200 mV at xm1
 margin xdvcc1.mirror: 42 mV at xml2
 margin xdvcc1.xstage: -39 mV at xmnxc
@@ -273,6 +284,7 @@ margin xdvcc2.zcopy: -58 mV at xmnzc
 margin xobuf.amp: 317 mV at xm2
 margin xagnd.amp: 446 mV at xm4
 margin xapinv.xloop.xamp.amp: 581 mV at xm4
+sat_margin_mv = -63.0
 margin xdvcc1.input: 201 mV at xm3
 margin xdvcc1.mirror: 42 mV at xml2
 margin xdvcc1.xstage: -44 mV at xmnxc
@@ -284,6 +296,8 @@ margin xdvcc2.zcopy: 124 mV at xmnz
 margin xobuf.amp: 516 mV at xm2
 margin xagnd.amp: 449 mV at xm4
 margin xapinv.xloop.xamp.amp: 579 mV at xm4
+sat_margin_mv = -66.6
+apinv_sink_min_ua = 48.01
 ```
 
 
