@@ -18,6 +18,7 @@ WATCHED = {
     "dvcc": {
         "input": ("xm1", "xm2", "xm3", "xm4", "xmt1", "xmt2", "xmt3", "xmt4"),
         "mirror": ("xml1", "xml1c", "xml2", "xml2c"),
+        "control": ("xmfs", "xmfp", "xmfn", "xmfk"),
         "xstage": ("xmpx", "xmpxc", "xmnxc", "xmnx"),
         "zcopy": ("xmpz", "xmpzc", "xmnzc", "xmnz"),
     },

@@ -5,12 +5,16 @@
 ** reference and cascode bias
 XMB IB IB sb VDDA sg13_hv_pmos w=5u l=1u ng=5 m=1 ; diode for the 10 uA input, the unit of every PMOS source
 XRB VDDA sb VDDA rppd w=0.5u l=48u m=1 b=0 ; 25 kohm, 0.25 V like every PMOS source, so the copies keep their ratio
-XMB1 vcnx IB sb1 VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; 2 uA for the cascode bias
+XMB1 vcn IB sb1 VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; 2 uA for the NMOS bias diode
 XRB1 VDDA sb1 VDDA rppd w=0.5u l=240u m=1 b=0 ; 125 kohm, the same 0.25 V drop at 2 uA
-XRCX vcnx vcn VSSA rppd w=0.5u l=57.7u m=1 b=0 ; 30 kohm, lifts the X-stage cascodes by 60 mV toward the XRNX drop that the drivers stand on
-XMB2 vcn vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; long diode, VGS 1.13 V sets the mirror cascodes
+XMB2 vcn vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; long diode, the gate of the 2 uA bias sinks
 XMB4 vcp vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; copies 2 uA to the PMOS cascode diode
 XMB3 vcp vcp VDDA VDDA sg13_hv_pmos w=0.6u l=6u ng=1 m=1 ; long diode, VSG near 1.8 V keeps the degenerated PMOS sources saturated
+XMVS vcnx IB svs VDDA sg13_hv_pmos w=4u l=1u ng=4 m=1 ; 8 uA into the VGS multiplier
+XRVS VDDA svs VDDA rppd w=0.5u l=60u m=1 b=0 ; 31 kohm, the same 0.25 V drop at 8 uA
+XMV vcnx vg VSSA VSSA sg13_hv_nmos w=4.8u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls 83 mV from tt to ff_hot and rises 87 mV to ss_cold, as the X stage needs
+XRV1 vcnx vg VSSA rppd w=0.5u l=203u m=1 b=0 ; 106 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
+XRV2 vg VSSA VSSA rppd w=0.5u l=377u m=1 b=0 ; 196 kohm, 4 uA at one VGS
 
 ** split-tail input pairs
 XMT1 s1 IB st1 VDDA sg13_hv_pmos w=8u l=1u ng=8 m=1 ; 16 uA tail, one per input device
@@ -29,25 +33,42 @@ XR1 s1 s2 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; 17.6 kohm degeneration, the same 0.
 XR2 s3 s4 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; equal to XR1, so alpha and beta track
 
 ** cascoded mirror load
-XML1 nb b VSSA VSSA sg13_hv_nmos w=13u l=2u ng=1 m=1 ; mirror diode side, long for matching and low offset
-XML1C b vcn nb VSSA sg13_hv_nmos w=13u l=0.45u ng=1 m=1 ; cascode, raises the mirror output resistance
-XML2 na b VSSA VSSA sg13_hv_nmos w=13u l=2u ng=1 m=1 ; mirror output, equal to XML1
-XML2C a vcn na VSSA sg13_hv_nmos w=13u l=0.45u ng=1 m=1 ; cascode of the high-gain node a
+XML1 nb b VSSA VSSA sg13_hv_nmos w=52u l=2u ng=4 m=1 ; mirror diode side, long for matching, four times the W/L of revision A for a VDSAT that leaves room on node a
+XML1C b vcnx nb VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode, raises the mirror output resistance
+XML2 na b VSSA VSSA sg13_hv_nmos w=52u l=2u ng=4 m=1 ; mirror output, equal to XML1
+XML2C a vcnx na VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode of the high-gain node a
 
 ** compensation
-XCC X cm cap_cmim w=8.16u l=8.16u m=1 ; 100 fF Miller cap, splits the node-a and X poles for 0.1% follower overshoot
+XCC X cm cap_cmim w=8.94u l=8.94u m=1 ; 120 fF Miller cap, splits the node-a and X poles for at most 8 % follower overshoot; more costs THD at ss_cold
 XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the zero past the X pole
+XCX X VSSA cap_cmim w=5.1u l=5.1u m=1 ; 39 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
 
 ** X stage
-XMPX px IB spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; 50 uA source, 37.5 uA at ss_cold, above the 31 uA full-scale X current
+XMPX px pg spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; class-AB source, 20 uA quiescent, gate driven with a through the floating pair
 XRPX VDDA spx VDDA rppd w=1u l=19.2u m=1 b=0 ; 5.0 kohm degeneration, 0.25 V like XRB, cuts the source noise that reaches Z
 XMPXC X vcp px VDDA sg13_hv_pmos w=16u l=0.45u ng=2 m=1 ; cascode for source rejection
 XMNXC X vcnx nx VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; wide cascode, low VDSAT leaves room for XRNX at X = 0.51 V
 XMNX nx a snx VSSA sg13_hv_nmos w=48u l=0.5u ng=8 m=1 ; common-source driver, wide for flicker area and low VDSAT
 XRNX snx VSSA VSSA rppd w=1u l=9u m=1 b=0 ; 2.3 kohm degeneration, cuts the driver noise copied into Z
 
+** class-AB control
+XMFS pg IB sfs VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; 2 uA into pg, shared by the floating pair; 1, 4 and 8 uA each gave more THD at ss_cold
+XRFS VDDA sfs VDDA rppd w=0.5u l=240u m=1 b=0 ; 125 kohm, equal to XRB1
+XMFP a vfp pg VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; floating PMOS, 1 uA, holds the gap between pg and a
+XMFN pg vfn a VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; floating NMOS, 1 uA, parallel to XMFP
+XMFK a vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; sinks the 2 uA of the floating pair from a, a copy of XMB2 with little capacitance on a
+XMRP1 yp yp srp VDDA sg13_hv_pmos w=3.4u l=1u ng=3 m=1 ; replica of XMPX at 1/7.5 of its width, so XMPX runs at 7.5x the 2 uA stack current
+XRRP VDDA srp VDDA rppd w=0.5u l=72u m=1 b=0 ; 37.5 kohm, 7.5x XRPX
+XMRP2 vfp vfp yp VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; replica of XMFP at twice its width and current
+XMRPK vfp vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; 2 uA sink of the PMOS replica stack, a copy of XMB2
+XMRNS vfn IB srn VDDA sg13_hv_pmos w=1u l=1u ng=1 m=1 ; 2 uA into the NMOS replica stack
+XRRNS VDDA srn VDDA rppd w=0.5u l=240u m=1 b=0 ; 125 kohm, equal to XRB1
+XMRN2 vfn vfn yn VSSA sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; replica of XMFN at twice its width and current
+XMRN1 yn yn srn1 VSSA sg13_hv_nmos w=6.4u l=0.5u ng=2 m=1 ; replica of XMNX at 1/7.5 of its width
+XRRN srn1 VSSA VSSA rppd w=0.5u l=33.2u m=1 b=0 ; 17.3 kohm, 7.5x XRNX
+
 ** Z copy
-XMPZ pz IB spz VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; equal to XMPX, so Z carries IX
+XMPZ pz pg spz VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; equal to XMPX, so Z carries IX
 XRPZ VDDA spz VDDA rppd w=1u l=19.2u m=1 b=0 ; equal to XRPX
 XMPZC Z vcp pz VDDA sg13_hv_pmos w=16u l=0.45u ng=2 m=1 ; cascode, rZ above 1 Mohm
 XMNZC Z vcnx nz VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; cascode, equal to XMNXC
