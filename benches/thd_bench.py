@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Distortion of full-scale tones on the trimmed macro"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,6 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.margins import (  # noqa: E402
+    conveyor_margin, load_devices, sample_terminals, saturation_margins, terminal_nets, watched_devices,
+    worst_by_group,
+)
 from measure.waveform import thd_db  # noqa: E402
 from trim.macro import signoff_macro, trim_then_hold  # noqa: E402
 
@@ -37,11 +42,23 @@ def main():
     t, (vout, agnd) = macro.tone("lp", fcode, qcode, 100e3, 8, 10e-9, NODES)
     report("thd_db", t, vout, agnd, 100e3, 4)
 
-    # 400 mVpp at the part's own f0, low-pass then high-pass
+    # 400 mVpp at the part's own f0, low-pass then high-pass, keeping the conveyors' terminals
+    devices = watched_devices()
+    nets = terminal_nets(devices)
+    traces = {}
     for mode in ("lp", "hp"):
         print(f"tone {mode} at f0")
-        t, (vout, agnd) = macro.tone(mode, fcode, qcode, f0, 14, 2e-9, NODES)
-        report("thd_f0_db", t, vout, agnd, f0, 8)
+        t, values = macro.tone(mode, fcode, qcode, f0, 14, 2e-9, NODES + tuple(f"v({net})" for net in nets))
+        report("thd_f0_db", t, values[0], values[1], f0, 8)
+        traces[mode] = sample_terminals(t, values[2:], nets, devices, f0)
+
+    # Evaluate each device alone at its sampled terminal voltages
+    load_devices(macro.sim, Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], devices)
+    for mode, bias in traces.items():
+        margins, _ = saturation_margins(macro.sim, devices, bias)
+        margin, name = conveyor_margin(worst_by_group(devices, margins))
+        print(f"conveyor margin {mode}: {1e3 * margin:.0f} mV at {name}")
+        print(f"dvcc_margin_mv = {1e3 * margin:.1f}")
 
 
 if __name__ == "__main__":

@@ -10,38 +10,39 @@ XRB1 VDDA sb1 VDDA rppd w=0.5u l=240u m=1 b=0 ; 125 kohm, the same 0.25 V drop a
 XMB2 vcn vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; long diode, the gate of the 2 uA bias sinks
 XMB4 vcp vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; copies 2 uA to the PMOS cascode diode
 XMB3 vcp vcp VDDA VDDA sg13_hv_pmos w=0.6u l=6u ng=1 m=1 ; long diode, VSG near 1.8 V keeps the degenerated PMOS sources saturated
-XMVS vcnx IB svs VDDA sg13_hv_pmos w=4u l=1u ng=4 m=1 ; 8 uA into the VGS multiplier
+XMVS vcm IB svs VDDA sg13_hv_pmos w=4u l=1u ng=4 m=1 ; 8 uA into the VGS multiplier
 XRVS VDDA svs VDDA rppd w=0.5u l=60u m=1 b=0 ; 31 kohm, the same 0.25 V drop at 8 uA
-XMV vcnx vg VSSA VSSA sg13_hv_nmos w=4.8u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls 83 mV from tt to ff_hot and rises 87 mV to ss_cold, as the X stage needs
-XRV1 vcnx vg VSSA rppd w=0.5u l=203u m=1 b=0 ; 106 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
+XMV vcnx vg VSSA VSSA sg13_hv_nmos w=7.2u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls 98 mV from tt to ff_hot and rises 102 mV to ss_cold, as the X stage needs
+XRV1 vcnx vg VSSA rppd w=0.5u l=215u m=1 b=0 ; 112 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
 XRV2 vg VSSA VSSA rppd w=0.5u l=377u m=1 b=0 ; 196 kohm, 4 uA at one VGS
+XRVM vcm vcnx VSSA rppd w=0.5u l=9.6u m=1 b=0 ; 5 kohm, lifts the mirror cascodes 40 mV above vcnx, for XML2 at ff_hot
 
 ** split-tail input pairs
-XMT1 s1 IB st1 VDDA sg13_hv_pmos w=8u l=1u ng=8 m=1 ; 16 uA tail, one per input device
-XRT1 VDDA st1 VDDA rppd w=0.5u l=30u m=1 b=0 ; 15.6 kohm degeneration, cuts the tail noise
-XMT2 s2 IB st2 VDDA sg13_hv_pmos w=8u l=1u ng=8 m=1 ; 16 uA tail
-XRT2 VDDA st2 VDDA rppd w=0.5u l=30u m=1 b=0 ; equal to XRT1
-XMT3 s3 IB st3 VDDA sg13_hv_pmos w=8u l=1u ng=8 m=1 ; 16 uA tail
-XRT3 VDDA st3 VDDA rppd w=0.5u l=30u m=1 b=0 ; equal to XRT1
-XMT4 s4 IB st4 VDDA sg13_hv_pmos w=8u l=1u ng=8 m=1 ; 16 uA tail
-XRT4 VDDA st4 VDDA rppd w=0.5u l=30u m=1 b=0 ; equal to XRT1
+XMT1 s1 IB st1 VDDA sg13_hv_pmos w=10u l=1u ng=8 m=1 ; 20 uA tail, one per input device; 16 uA left the pairs short of range at full scale at ss_cold
+XRT1 VDDA st1 VDDA rppd w=0.5u l=24u m=1 b=0 ; 12.5 kohm degeneration, cuts the tail noise
+XMT2 s2 IB st2 VDDA sg13_hv_pmos w=10u l=1u ng=8 m=1 ; 20 uA tail
+XRT2 VDDA st2 VDDA rppd w=0.5u l=24u m=1 b=0 ; equal to XRT1
+XMT3 s3 IB st3 VDDA sg13_hv_pmos w=10u l=1u ng=8 m=1 ; 20 uA tail
+XRT3 VDDA st3 VDDA rppd w=0.5u l=24u m=1 b=0 ; equal to XRT1
+XMT4 s4 IB st4 VDDA sg13_hv_pmos w=10u l=1u ng=8 m=1 ; 20 uA tail
+XRT4 VDDA st4 VDDA rppd w=0.5u l=24u m=1 b=0 ; equal to XRT1
 XM1 a Y1 s1 s1 sg13_hv_pmos w=26u l=0.45u ng=2 m=1 ; Y1 input, near weak inversion (gm/Id 12) for gm and headroom
 XM2 b Y2 s2 s2 sg13_hv_pmos w=26u l=0.45u ng=2 m=1 ; Y2 input, matched to XM1
 XM3 b X s3 s3 sg13_hv_pmos w=26u l=0.45u ng=2 m=1 ; X feedback input
 XM4 a REF s4 s4 sg13_hv_pmos w=26u l=0.45u ng=2 m=1 ; REF input
-XR1 s1 s2 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; 17.6 kohm degeneration, the same 0.28 V linear range at 16 uA tails
+XR1 s1 s2 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; 17.6 kohm degeneration, 0.35 V of linear range at 20 uA tails
 XR2 s3 s4 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; equal to XR1, so alpha and beta track
 
 ** cascoded mirror load
-XML1 nb b VSSA VSSA sg13_hv_nmos w=52u l=2u ng=4 m=1 ; mirror diode side, long for matching, four times the W/L of revision A for a VDSAT that leaves room on node a
-XML1C b vcnx nb VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode, raises the mirror output resistance
-XML2 na b VSSA VSSA sg13_hv_nmos w=52u l=2u ng=4 m=1 ; mirror output, equal to XML1
-XML2C a vcnx na VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode of the high-gain node a
+XML1 nb b VSSA VSSA sg13_hv_nmos w=78u l=3u ng=6 m=1 ; mirror diode side, long for matching, four times the W/L of revision A for a VDSAT that leaves room on node a
+XML1C b vcm nb VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode, raises the mirror output resistance
+XML2 na b VSSA VSSA sg13_hv_nmos w=78u l=3u ng=6 m=1 ; mirror output, equal to XML1
+XML2C a vcm na VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode of the high-gain node a
 
 ** compensation
 XCC X cm cap_cmim w=8.94u l=8.94u m=1 ; 120 fF Miller cap, splits the node-a and X poles for at most 8 % follower overshoot; more costs THD at ss_cold
 XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the zero past the X pole
-XCX X VSSA cap_cmim w=5.1u l=5.1u m=1 ; 39 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
+XCX X VSSA cap_cmim w=4.3u l=4.3u m=1 ; 28 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
 
 ** X stage
 XMPX px pg spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; class-AB source, 20 uA quiescent, gate driven with a through the floating pair
@@ -57,7 +58,7 @@ XRFS VDDA sfs VDDA rppd w=0.5u l=240u m=1 b=0 ; 125 kohm, equal to XRB1
 XMFP a vfp pg VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; floating PMOS, 1 uA, holds the gap between pg and a
 XMFN pg vfn a VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 ; floating NMOS, 1 uA, parallel to XMFP
 XMFK a vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; sinks the 2 uA of the floating pair from a, a copy of XMB2 with little capacitance on a
-XMRP1 yp yp srp VDDA sg13_hv_pmos w=3.4u l=1u ng=3 m=1 ; replica of XMPX at 1/7.5 of its width, so XMPX runs at 7.5x the 2 uA stack current
+XMRP1 yp yp srp VDDA sg13_hv_pmos w=3.3u l=1u ng=3 m=1 ; replica of XMPX at 1/7.6 of its width, so XMPX runs at about 7.5x the 2 uA stack current
 XRRP VDDA srp VDDA rppd w=0.5u l=72u m=1 b=0 ; 37.5 kohm, 7.5x XRPX
 XMRP2 vfp vfp yp VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1 ; replica of XMFP at twice its width and current
 XMRPK vfp vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; 2 uA sink of the PMOS replica stack, a copy of XMB2
