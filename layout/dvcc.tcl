@@ -114,13 +114,39 @@ proc half {name cx cy {dummy 0}} {
 }
 
 # place an rppd piece with its heads at y +- (l/2 + 0.28).
-# Magic writes rppd without EXTBlock, so each piece gets a mask hint as large as its pSD.
+# Magic writes rppd without EXTBlock, so each piece gets a mask hint as large as its pSD. The hints
+# are kept short, because Magic refuses a command over 2048 characters.
 proc res {name x y w l} {
   global extblock
   dev rppd $name $x $y w $w l $l bar 0 guard 0
   set hx [expr {$w / 2.0 + 0.18}]
   set hy [expr {$l / 2.0 + 0.61}]
-  lappend extblock [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+  foreach v [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]] {
+    lappend extblock [format %g $v]
+  }
+}
+
+# place a resistor as equal rppd pieces in series at a 1.6 um pitch, with the bottom heads at y
+# and Metal2 links that start on the side given by first. Each piece must be a whole number of
+# 10 nm long, so that its heads land on the grid.
+proc chain {name x y pieces w total {first top}} {
+  global pin
+  set l [expr {double($total) / $pieces}]
+  if {abs($l * 100 - round($l * 100)) > 1e-6} {
+    error "$name: $total um in $pieces pieces is off the 10 nm grid, change the piece count"
+  }
+  set top [expr {$y + $l + 0.56}]
+  for {set k 0} {$k < $pieces} {incr k} {
+    res ${name}_$k [expr {$x + 1.6 * $k}] [expr {$y + $l / 2.0 + 0.28}] $w $l
+  }
+  set up [expr {$first eq "top"}]
+  set pin($name.0) [list $x [expr {$up ? $y : $top}]]
+  for {set k 0} {$k < $pieces - 1} {incr k} {
+    set xa [expr {$x + 1.6 * $k}]
+    hw metal2 $xa [expr {$xa + 1.6}] [expr {$up ? $top : $y}] 0.37
+    set up [expr {!$up}]
+  }
+  set pin($name.1) [list [expr {$x + 1.6 * ($pieces - 1)}] [expr {$up ? $top : $y}]]
 }
 
 # draw substrate and well tap strips
@@ -144,35 +170,43 @@ proc pinlabel {name layer x y} {
 
 set extblock {}
 
+# Set the sizes still open to retuning (um). XRV1 has room for pieces up to 30 um long
+# below the vcnx line, and for at most seven of them left of the mirror.
+set rv1_length 203
+set rv1_pieces 7
+set cc_side 8.94
+set cx_side 5.1
+
 # set the X and Z column centres and the bias devices between them
-set xc 94
-set zc 131
+set xc 110
+set zc 147
 set mid [expr {($xc + $zc) / 2.0}]
 set right [expr {$zc + 24.5}]
 
-# place the IB row: bias diode, cascode bias source, tails and the X and Z sources
+# place the IB row: bias diode and sources, tails, and the X and Z sources
 mos pmos XMB1 6 70 1 1 1 bottom bottom
 mos pmos XMB 14 70 1 1 5 bottom bottom
 set tails {XMT1 29 XMT2 42 XMT3 55 XMT4 68}
 foreach {name x} $tails { mos pmos $name $x 70 1 1 8 bottom bottom }
+mos pmos XMRNS 80.11 70 1 1 1 bottom bottom
+mos pmos XMVS 85.26 70 1 1 4 bottom bottom
+mos pmos XMFS 90.41 70 1 1 1 bottom bottom
 mos pmos XMPX $xc 70 1 1 25 bottom bottom
 mos pmos XMPZ $zc 70 1 1 25 bottom bottom
 
-# join the IB gates
-hw metal1 5 [expr {$zc + 1}] 69.375 0.2
+# join the IB gates, and apart from them the pg gates of XMPX and XMPZ
+hw metal1 5 90.7 69.375 0.2
 vw metal3 14 68.475 69.775
+hw metal1 $xc $zc 69.375 0.2
 
-# place the source resistors in the VDDA well, XRB1 as eight pieces in series
-for {set k 0} {$k < 8} {incr k} { res XRB1_$k [expr {1.6 * $k}] 91 0.5 30 }
-for {set k 0} {$k < 7} {incr k} {
-  set xa [expr {1.6 * $k}]
-  set y [expr {$k % 2 ? 75.72 : 106.28}]
-  hw metal2 $xa [expr {$xa + 1.6}] $y 0.37
-}
-res XRB_0 13.2 88 0.5 24
-res XRB_1 14.8 88 0.5 24
-hw metal2 13.2 14.8 100.28 0.37
+# place the source resistors in the VDDA well, the long ones as pieces in series
+chain XRB1 0 75.72 8 0.5 240
+chain XRB 13.2 75.72 2 0.5 48
 foreach {name x} $tails { res XR[string range $name 2 end] $x 91 0.5 30 }
+chain XRRNS 69.6 75.72 8 0.5 240
+chain XRVS 84.0 75.72 2 0.5 60
+chain XRFS 91.1 75.72 8 0.5 240
+chain XRRP 103.9 75.72 3 0.5 72
 res XRPX $xc 85.6 1 19.2
 res XRPZ $zc 85.6 1 19.2
 
@@ -187,14 +221,14 @@ foreach {name x} $tails {
   stack $x 75.72 2 3
   vw metal3 $x 70.415 75.72
 }
-foreach x [list $xc $zc] {
+foreach x [list 80.8 84.0 91.1 $xc $zc] {
   stack $x 75.72 2 3
   vw metal3 $x 70.415 75.72
 }
 
 # draw the VDDA rail, well ties and well
 hw metal3 -1 [expr {$right - 6}] 108.5 0.6
-foreach {x y} [list 29 106.28 42 106.28 55 106.28 68 106.28 $xc 95.48 $zc 95.48] {
+foreach {x y} [list 29 106.28 42 106.28 55 106.28 68 106.28 107.1 100.28 $xc 95.48 $zc 95.48] {
   stack $x $y 2 3
   vw metal3 $x $y 108.5
 }
@@ -202,10 +236,10 @@ set nr [expr {$right - 6}]
 ntap -1 109.6 $nr 110.2
 ntap -1 72.3 $nr 72.9
 ntap -1 65.2 $nr 65.8
-foreach x [list -0.5 40 80 120 [expr {$nr - 0.5}]] { stack $x 109.9 1 3 }
-foreach {x y} {11.2 75.72 14.8 75.72} {
-  stack $x $y 2 4
-  vw metal4 $x $y 108.5
+foreach x [list -0.5 40 80 120 160 [expr {$nr - 0.5}]] { stack $x 109.9 1 3 }
+foreach x {11.2 14.8 69.6 85.6 102.3} {
+  stack $x 75.72 2 4
+  vw metal4 $x 75.72 108.5
   cut 3 $x 108.5
 }
 foreach y {65.5 72.6} { stack -0.5 $y 1 4 }
@@ -241,7 +275,7 @@ foreach {c n} [list $xc XMNX $zc XMNZ] {
   vw metal1 $r 17.22 15
 }
 
-# route vcnx, a, X and Z
+# route a, X and Z
 hw metal3 $xc $zc 48.025
 hw metal3 12 $zc 28.975
 set xtap [expr {$xc - 0.83}]
@@ -331,58 +365,158 @@ foreach {dev net} {XM1a 28.975 XM2a 30.2 XM3a 30.2 XM4a 28.975 XM4b 28.975 XM3b 
 }
 
 # Place the mirror pair side by side, each with its cascode directly above it.
-foreach {side x} {1 30 2 34.5} {
-  mos nmos XML${side}C $x 17 13 0.45 1 top top
-  mos nmos XML$side $x 0 13 2 1 bottom top
-  set xs [expr {$x + 0.415}]
-  set xd [expr {$x - 1.19}]
-  vw metal3 $xs 10.585 8.5
-  hw metal3 $xd $xs 8.5
-  vw metal3 $xd 8.5 6.415
-  stack [expr {$x + 1.19}] -11 1 3
-  drop [expr {$x + 1.19}] -6.225 -11
-}
-hw metal3 27.5 34.5 -7.525
-drop 27.5 -7.525 30.2
-hw metal3 30 34.5 24.525
-drop 29.585 23.225 30.2
-drop 34.085 23.225 28.975
-
-# Place XRCX on the substrate left of the mirror as five equal pieces in series, so that
-# every head lands on the 5 nm grid.
-set rcx 11.54
-set rcx_top [expr {5 + $rcx / 2.0 + 0.28}]
-set rcx_bot [expr {5 - $rcx / 2.0 - 0.28}]
-for {set k 0} {$k < 5} {incr k} { res XRCX_$k [expr {8 + 1.6 * $k}] 5 0.5 $rcx }
-for {set k 0} {$k < 4} {incr k} {
-  set xa [expr {8 + 1.6 * $k}]
-  set y [expr {$k % 2 ? $rcx_top : $rcx_bot}]
-  hw metal2 $xa [expr {$xa + 1.6}] $y 0.37
+foreach {side x} {1 36 2 47} {
+  mos nmos XML${side}C $x 17 13 0.45 2 top top
+  mos nmos XML$side $x 0 13 2 4 bottom top
+  vw metal3 $x 6.415 10.585
+  set xs [expr {$x + 2.38}]
+  stack $xs -11 1 3
+  drop $xs -6.225 -11
 }
 
-# route vcnx from XMB1 through XRCX to the X and Z cascode gates
-hw metal3 5.31 [expr {$xc + 8}] 26.0
+# join the mirror gates and XML1C's drain to b, and XML2C's drain to a
+hw metal3 29 47 -7.525
+drop 29 -7.525 30.2
+drop 35.17 23.225 30.2
+drop 47.83 23.225 28.975
+
+# tie the mirror to the substrate
+ptap 29.4 -11.3 53 -10.7
+ptap 29.4 -11.3 30 21
+vw metal1 40 -14 -11
+
+# Place the cascode bias divider left of the mirror: XRV1 from vcnx to vg, then XRV2 from vg
+# to VSSA.
+set rv1_x -2.4
+set rv2_x [expr {$rv1_x + 1.6 * $rv1_pieces}]
+chain XRV1 $rv1_x -11 $rv1_pieces 0.5 $rv1_length [expr {$rv1_pieces % 2 ? "top" : "bottom"}]
+chain XRV2 $rv2_x -11 13 0.5 377 bottom
+
+# join XRV1 and XRV2 at vg and place XMV above the joint
+lassign $pin(XRV1.1) x1 t1
+lassign $pin(XRV2.0) x2 t2
+hw metal2 $x1 $x2 $t1 0.37
+vw metal2 $x2 $t1 $t2 0.37
+set xv [expr {($x1 + $x2) / 2.0}]
+set yv [expr {max($t1, $t2) + 2.94}]
+mos nmos XMV $xv $yv 2.4 0.6 2 bottom top
+cut 2 $xv $t1
+vw metal3 $xv $t1 [expr {$yv - 2.225}]
+
+# take XMV's source and the foot of XRV2 to the ring
+set ys [expr {$yv - 0.925}]
+hw metal3 -4.7 $xv $ys
+stack -4.7 $ys 1 3
+lassign $pin(XRV2.1) x y
+vw metal1 $x -13.7 $y
+stack $x $y 2 3
+
+# route vcnx from the divider, XMV and XMVS to the mirror cascodes and the X and Z cascodes
+lassign $pin(XRV1.0) x y
+stack $x $y 2 3
+drop $x $y 24.525
+hw metal3 $x [expr {$xc + 8}] 24.525
+vw metal3 [expr {$xv - 0.98}] [expr {$yv + 1.115}] 24.525
+drop 82.5 24.525 69.775
+drop [expr {$xc + 8}] 24.525 48.025
+
+# route vcn from XMB1 to XMB2 and XMB4
+hw metal3 5.31 [expr {$xc + 6}] 26.0
 drop 5.31 26.0 69.775
-stack 8 $rcx_top 2 3
-drop 8 $rcx_top 26.0
-drop [expr {$xc + 8}] 26.0 48.025
+drop [expr {$xc + 6}] 26.0 41.325
 
-# route vcn from XRCX to the mirror cascodes, XMB2 and XMB4
-stack 14.4 $rcx_bot 2 3
-drop 14.4 $rcx_bot 24.525
-hw metal3 14.4 [expr {$xc + 6}] 24.525
-drop [expr {$xc + 6}] 24.525 41.325
+# Place the class-AB control left of the X column: the floating pair and the PMOS replica stack
+# in the cascode well, the NMOS replica stack and the two vcn sinks below it. XMRP1's 3.4 um
+# does not split into three fingers on the grid, so its fingers are 1.13 um (0.3 % short).
+mos pmos XMFP 93 59 1 0.5 1 top bottom
+mos pmos XMRP2 97 59 2 0.5 1 top top
+mos pmos XMRP1 102.5 59 1.13 1 3 top top
+mos nmos XMRN2 90.5 47 1 0.5 1 top top
+mos nmos XMFN 93.88 47 0.5 0.5 1 top top
+mos nmos XMFK 87 40 0.6 4 1 top top
+mos nmos XMRPK 97.5 40 0.6 4 1 top top
+mos nmos XMRN1 102.5 33 3.2 0.5 2 top top
+res XRRN 104.5 5 0.5 33.2
+
+# tie the vcn sinks to the substrate
+ptap 84 37.2 100.5 37.8
+vw metal1 100.2 -13.7 37.5
+vw metal1 89.19 37.5 39.8
+vw metal1 99.69 37.5 39.8
+
+# pad the Metal2 of the narrow XMFN out to the minimum area
+rect metal2 93.29 46.725 93.59 47.225
+rect metal2 94.17 46.585 94.47 47.085
+
+# route pg from XMFS to the X and Z source gates and down the floating pair
+vw metal3 89.72 67.2 69.775
+hw metal3 89.72 $xc 67.2
+vw metal3 $xc 67.2 68.475
+cut 3 93.44 67.2
+cut 3 93.44 59.225
+cut 3 93.44 46.975
+vw metal4 93.44 46.975 67.2
+
+# route a from the floating pair and XMFK
+cut 3 92.56 58.585
+cut 3 92.56 45.5
+cut 3 92.56 28.975
+vw metal4 92.56 28.975 58.585
+vw metal3 94.32 45.5 46.835
+hw metal3 92.56 94.32 45.5
+vw metal3 84.81 28.975 40.025
+
+# route vfp from XMRP2 and XMRPK to XMFP
+vw metal3 96.56 59.725 61.025 0.4
+hw metal3 93 97 61.025 0.4
+vw metal3 93 60.525 61.025 0.4
+drop 95.31 40.025 61.025
+
+# route yp and srp of the PMOS replica stack
+hw metal3 97.44 100.43 58.085
+vw metal3 100.43 58.085 59.29
+vw metal3 102.5 59.29 60.59
+drop 103.9 58.52 75.72
+stack 103.9 75.72 2 3
+
+# route vfn from XMRNS to XMRN2 and XMFN
+drop 79.42 48.4 69.775
+hw metal3 79.42 93.88 48.4
+vw metal3 90.06 47.225 48.4
+
+# route yn and srn1 of the NMOS replica stack
+vw metal3 90.94 44.0 46.585
+hw metal3 90.94 102.5 44.0
+vw metal3 102.5 34.325 44.0
+stack 104.5 21.88 2 3
+drop 104.5 21.88 31.485
+hw metal3 102.5 104.5 31.485 0.4
+vw metal1 104.5 -13.7 -11.88
+stack 104.5 -11.88 2 3
+
+# tie the vcn sinks' gates to vcn
+hw metal3 87 97.5 41.325
+drop 87 41.325 26.0
 
 # place the Miller capacitor and zero resistor
+set xcc 98
 res XRC 76 20 0.5 38.65
 stack 76 39.605 2 3
 drop 76 39.605 28.975
 stack 76 0.395 2 4
-hw metal4 76 82 0.395
-cut 4 82 0.395
-vw metal5 82 0.395 3.5 1.0
-dev cap_cmim XCC 82 8 w 8.16 l 8.16
-rect metal6 80 7 [expr {$xtap + 1.03}] 9
+hw metal4 76 $xcc 0.395
+cut 4 $xcc 0.395
+vw metal5 $xcc 0.395 8 1.0
+dev cap_cmim XCC $xcc 8 w $cc_side l $cc_side
+
+# place the X balance capacitor right of the X line, its bottom plate on the VSSA tap row
+set xcx 116
+dev cap_cmim XCX $xcx 8 w $cx_side l $cx_side
+vw metal5 $xcx 8 15 1.0
+stack $xcx 15 1 5
+
+# join both top plates to X
+rect metal6 [expr {$xcc - 2}] 7 [expr {$xcx + 2}] 9
 rect metal5 [expr {$xtap - 0.57}] 7.4 [expr {$xtap + 1.03}] 8.6
 rect via5 [expr {$xtap - 0.17}] 7.69 [expr {$xtap + 0.45}] 8.31
 cut 4 $xtap 8
@@ -395,9 +529,6 @@ ptap $x1 $y1 $x2 [expr {$y1 + 0.6}]
 ptap $x1 [expr {$y2 - 0.6}] $x2 $y2
 ptap $x1 $y1 [expr {$x1 + 0.6}] $y2
 ptap [expr {$x2 - 0.6}] $y1 $x2 $y2
-ptap 24 -11.3 40 -10.7
-ptap 23.6 -11.3 24.2 21
-vw metal1 32 -14 -11
 vw metal1 [expr {$zc + 6}] -14 15
 
 # label the ports
