@@ -43,9 +43,11 @@ build/netlist/%.spice: cells/%.sch
 layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl
-	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && GDS_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath $<) </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -q 'Error parsing' build/layout/$*/magic.log || { echo "layout: $< stopped on a Tcl error"; \
+	  tail -20 build/layout/$*/magic.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
 
 # Measure LU.b and the wide-metal spacing on every drawn block

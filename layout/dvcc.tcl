@@ -172,10 +172,10 @@ set extblock {}
 
 # Set the sizes still open to retuning (um). XRV1 has room for pieces up to 30 um long
 # below the vcnx line, and for at most seven of them left of the mirror.
-set rv1_length 203
+set rv1_length 210
 set rv1_pieces 7
 set cc_side 8.94
-set cx_side 5.1
+set cx_side 4.3
 
 # set the X and Z column centres and the bias devices between them
 set xc 110
@@ -187,7 +187,7 @@ set right [expr {$zc + 24.5}]
 mos pmos XMB1 6 70 1 1 1 bottom bottom
 mos pmos XMB 14 70 1 1 5 bottom bottom
 set tails {XMT1 29 XMT2 42 XMT3 55 XMT4 68}
-foreach {name x} $tails { mos pmos $name $x 70 1 1 8 bottom bottom }
+foreach {name x} $tails { mos pmos $name $x 70.125 1.25 1 8 bottom bottom }
 mos pmos XMRNS 80.11 70 1 1 1 bottom bottom
 mos pmos XMVS 85.26 70 1 1 4 bottom bottom
 mos pmos XMFS 90.41 70 1 1 1 bottom bottom
@@ -202,7 +202,7 @@ hw metal1 $xc $zc 69.375 0.2
 # place the source resistors in the VDDA well, the long ones as pieces in series
 chain XRB1 0 75.72 8 0.5 240
 chain XRB 13.2 75.72 2 0.5 48
-foreach {name x} $tails { res XR[string range $name 2 end] $x 91 0.5 30 }
+foreach {name x} $tails { res XR[string range $name 2 end] $x 88 0.5 24 }
 chain XRRNS 69.6 75.72 8 0.5 240
 chain XRVS 84.0 75.72 2 0.5 60
 chain XRFS 91.1 75.72 8 0.5 240
@@ -219,7 +219,7 @@ stack 13.2 75.72 2 3
 vw metal3 13.2 70.415 75.72
 foreach {name x} $tails {
   stack $x 75.72 2 3
-  vw metal3 $x 70.415 75.72
+  vw metal3 $x 70.665 75.72
 }
 foreach x [list 80.8 84.0 91.1 $xc $zc] {
   stack $x 75.72 2 3
@@ -228,7 +228,7 @@ foreach x [list 80.8 84.0 91.1 $xc $zc] {
 
 # draw the VDDA rail, well ties and well
 hw metal3 -1 [expr {$right - 6}] 108.5 0.6
-foreach {x y} [list 29 106.28 42 106.28 55 106.28 68 106.28 107.1 100.28 $xc 95.48 $zc 95.48] {
+foreach {x y} [list 29 100.28 42 100.28 55 100.28 68 100.28 107.1 100.28 $xc 95.48 $zc 95.48] {
   stack $x $y 2 3
   vw metal3 $x $y 108.5
 }
@@ -365,24 +365,25 @@ foreach {dev net} {XM1a 28.975 XM2a 30.2 XM3a 30.2 XM4a 28.975 XM4b 28.975 XM3b 
 }
 
 # Place the mirror pair side by side, each with its cascode directly above it.
-foreach {side x} {1 36 2 47} {
+foreach {side x} {1 37.5 2 52.5} {
   mos nmos XML${side}C $x 17 13 0.45 2 top top
-  mos nmos XML$side $x 0 13 2 4 bottom top
+  mos nmos XML$side $x 0 13 3 4 bottom top
   vw metal3 $x 6.415 10.585
-  set xs [expr {$x + 2.38}]
+  set xs [expr {$x + 3.38}]
   stack $xs -11 1 3
   drop $xs -6.225 -11
 }
 
 # join the mirror gates and XML1C's drain to b, and XML2C's drain to a
-hw metal3 29 47 -7.525
+hw metal3 29 52.5 -7.525
 drop 29 -7.525 30.2
-drop 35.17 23.225 30.2
-drop 47.83 23.225 28.975
+drop 38.33 23.225 30.2
+drop 53.33 23.225 28.975
 
 # tie the mirror to the substrate
-ptap 29.4 -11.3 53 -10.7
+ptap 29.4 -11.3 60.6 -10.7
 ptap 29.4 -11.3 30 21
+ptap 60 -11.3 60.6 21
 vw metal1 40 -14 -11
 
 # Place the cascode bias divider left of the mirror: XRV1 from vcnx to vg, then XRV2 from vg
@@ -398,13 +399,14 @@ lassign $pin(XRV2.0) x2 t2
 hw metal2 $x1 $x2 $t1 0.37
 vw metal2 $x2 $t1 $t2 0.37
 set xv [expr {($x1 + $x2) / 2.0}]
-set yv [expr {max($t1, $t2) + 2.94}]
-mos nmos XMV $xv $yv 2.4 0.6 2 bottom top
+set wv 3.6
+set yv [expr {max($t1, $t2) + 1.74 + $wv / 2.0}]
+mos nmos XMV $xv $yv $wv 0.6 2 bottom top
 cut 2 $xv $t1
-vw metal3 $xv $t1 [expr {$yv - 2.225}]
+vw metal3 $xv $t1 [expr {$yv - $wv / 2.0 - 1.025}]
 
 # take XMV's source and the foot of XRV2 to the ring
-set ys [expr {$yv - 0.925}]
+set ys [expr {$yv + 0.275 - $wv / 2.0}]
 hw metal3 -4.7 $xv $ys
 stack -4.7 $ys 1 3
 lassign $pin(XRV2.1) x y
@@ -414,11 +416,22 @@ stack $x $y 2 3
 # route vcnx from the divider, XMV and XMVS to the mirror cascodes and the X and Z cascodes
 lassign $pin(XRV1.0) x y
 stack $x $y 2 3
-drop $x $y 24.525
-hw metal3 $x [expr {$xc + 8}] 24.525
-vw metal3 [expr {$xv - 0.98}] [expr {$yv + 1.115}] 24.525
+drop $x $y 27.9
+hw metal3 $x [expr {$xc + 8}] 27.9
+vw metal3 [expr {$xv - 0.98}] [expr {$yv - 0.085 + $wv / 2.0}] 24.525
+drop [expr {$xv - 0.98}] 24.525 27.9
+drop [expr {$xc + 8}] 27.9 48.025
+
+# Place XRVM right of the mirror, from vcm on the mirror cascodes' track down to vcnx, and
+# feed vcm from XMVS.
+res XRVM 62.2 8 0.5 13.4
+stack 62.2 14.98 2 3
+vw metal3 62.2 14.98 24.525
+stack 62.2 1.02 2 3
+hw metal3 62.2 63.3 1.02
+drop 63.3 1.02 27.9
+hw metal3 37.5 82.5 24.525
 drop 82.5 24.525 69.775
-drop [expr {$xc + 8}] 24.525 48.025
 
 # route vcn from XMB1 to XMB2 and XMB4
 hw metal3 5.31 [expr {$xc + 6}] 26.0
@@ -426,11 +439,10 @@ drop 5.31 26.0 69.775
 drop [expr {$xc + 6}] 26.0 41.325
 
 # Place the class-AB control left of the X column: the floating pair and the PMOS replica stack
-# in the cascode well, the NMOS replica stack and the two vcn sinks below it. XMRP1's 3.4 um
-# does not split into three fingers on the grid, so its fingers are 1.13 um (0.3 % short).
+# in the cascode well, the NMOS replica stack and the two vcn sinks below it.
 mos pmos XMFP 93 59 1 0.5 1 top bottom
 mos pmos XMRP2 97 59 2 0.5 1 top top
-mos pmos XMRP1 102.5 59 1.13 1 3 top top
+mos pmos XMRP1 102.5 59.015 1.1 1 3 top top
 mos nmos XMRN2 90.5 47 1 0.5 1 top top
 mos nmos XMFN 93.88 47 0.5 0.5 1 top top
 mos nmos XMFK 87 40 0.6 4 1 top top
@@ -476,7 +488,7 @@ drop 95.31 40.025 61.025
 hw metal3 97.44 100.43 58.085
 vw metal3 100.43 58.085 59.29
 vw metal3 102.5 59.29 60.59
-drop 103.9 58.52 75.72
+drop 103.9 58.55 75.72
 stack 103.9 75.72 2 3
 
 # route vfn from XMRNS to XMRN2 and XMFN

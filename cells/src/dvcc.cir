@@ -13,9 +13,9 @@ XMB3 vcp vcp VDDA VDDA sg13_hv_pmos w=0.6u l=6u ng=1 m=1 ; long diode, VSG near 
 XMVS vcm IB svs VDDA sg13_hv_pmos w=4u l=1u ng=4 m=1 ; 8 uA into the VGS multiplier
 XRVS VDDA svs VDDA rppd w=0.5u l=60u m=1 b=0 ; 31 kohm, the same 0.25 V drop at 8 uA
 XMV vcnx vg VSSA VSSA sg13_hv_nmos w=7.2u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls 98 mV from tt to ff_hot and rises 102 mV to ss_cold, as the X stage needs
-XRV1 vcnx vg VSSA rppd w=0.5u l=215u m=1 b=0 ; 112 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
+XRV1 vcnx vg VSSA rppd w=0.5u l=210u m=1 b=0 ; 109 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
 XRV2 vg VSSA VSSA rppd w=0.5u l=377u m=1 b=0 ; 196 kohm, 4 uA at one VGS
-XRVM vcm vcnx VSSA rppd w=0.5u l=9.6u m=1 b=0 ; 5 kohm, lifts the mirror cascodes 40 mV above vcnx, for XML2 at ff_hot
+XRVM vcm vcnx VSSA rppd w=0.5u l=13.4u m=1 b=0 ; 7 kohm, lifts the mirror cascodes 56 mV above vcnx, for XML2 at ff_hot
 
 ** split-tail input pairs
 XMT1 s1 IB st1 VDDA sg13_hv_pmos w=10u l=1u ng=8 m=1 ; 20 uA tail, one per input device; 16 uA left the pairs short of range at full scale at ss_cold
@@ -34,9 +34,9 @@ XR1 s1 s2 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; 17.6 kohm degeneration, 0.35 V of l
 XR2 s3 s4 VSSA rppd w=0.5u l=33.9u m=1 b=0 ; equal to XR1, so alpha and beta track
 
 ** cascoded mirror load
-XML1 nb b VSSA VSSA sg13_hv_nmos w=78u l=3u ng=6 m=1 ; mirror diode side, long for matching, four times the W/L of revision A for a VDSAT that leaves room on node a
+XML1 nb b VSSA VSSA sg13_hv_nmos w=52u l=3u ng=4 m=1 ; mirror diode side, long for matching and flicker, twice the W/L of revision A for a VDSAT that leaves room on node a
 XML1C b vcm nb VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode, raises the mirror output resistance
-XML2 na b VSSA VSSA sg13_hv_nmos w=78u l=3u ng=6 m=1 ; mirror output, equal to XML1
+XML2 na b VSSA VSSA sg13_hv_nmos w=52u l=3u ng=4 m=1 ; mirror output, equal to XML1
 XML2C a vcm na VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode of the high-gain node a
 
 ** compensation
