@@ -174,8 +174,8 @@ set extblock {}
 # below the vcnx line, and for at most seven of them left of the mirror.
 set rv1_length 210
 set rv1_pieces 7
-set cc_side 8.94
-set cx_side 4.3
+set cc_side 9.66
+set cx_side 3.65
 
 # set the X and Z column centres and the bias devices between them
 set xc 110

@@ -40,9 +40,9 @@ XML2 na b VSSA VSSA sg13_hv_nmos w=52u l=3u ng=4 m=1 ; mirror output, equal to X
 XML2C a vcm na VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode of the high-gain node a
 
 ** compensation
-XCC X cm cap_cmim w=8.94u l=8.94u m=1 ; 120 fF Miller cap, splits the node-a and X poles for at most 8 % follower overshoot; more costs THD at ss_cold
+XCC X cm cap_cmim w=9.66u l=9.66u m=1 ; 140 fF Miller cap, splits the node-a and X poles; 120 fF gave 10 % follower overshoot at ff_hot, extracted
 XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the zero past the X pole
-XCX X VSSA cap_cmim w=4.3u l=4.3u m=1 ; 28 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
+XCX X VSSA cap_cmim w=3.65u l=3.65u m=1 ; 20 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
 
 ** X stage
 XMPX px pg spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; class-AB source, 20 uA quiescent, gate driven with a through the floating pair
