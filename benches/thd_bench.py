@@ -9,10 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.margins import (  # noqa: E402
-    conveyor_margin, load_devices, sample_terminals, saturation_margins, terminal_nets, watched_devices,
-    worst_by_group,
-)
+from measure.margins import play_tone, report_conveyor_margins, terminal_nets, watched_devices  # noqa: E402
 from measure.waveform import thd_db  # noqa: E402
 from trim.macro import signoff_macro, trim_then_hold  # noqa: E402
 
@@ -48,18 +45,11 @@ def main():
     traces = {}
     for mode in ("lp", "hp"):
         print(f"tone {mode} at f0")
-        t, values = macro.tone(mode, fcode, qcode, f0, 14, 2e-9, NODES + tuple(f"v({net})" for net in nets))
-        report("thd_f0_db", t, values[0], values[1], f0, 8)
-        traces[mode] = sample_terminals(t, values[2:], nets, devices, f0)
+        t, (vout, agnd), traces[mode] = play_tone(macro, mode, fcode, qcode, f0, NODES, devices, nets)
+        report("thd_f0_db", t, vout, agnd, f0, 8)
 
     # Evaluate each device alone at its sampled terminal voltages
-    load_devices(macro.sim, Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], devices)
-    for mode, bias in traces.items():
-        margins, _ = saturation_margins(macro.sim, devices, bias)
-        margin, name = conveyor_margin(worst_by_group(devices, margins))
-        print(f"conveyor margin {mode}: {1e3 * margin:.0f} mV at {name}")
-        print(f"dvcc_margin_mv = {1e3 * margin:.1f}")
-
+    report_conveyor_margins(macro.sim, Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], devices, traces)
 
 if __name__ == "__main__":
     main()

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.margins import play_tone, report_conveyor_margins, terminal_nets, watched_devices  # noqa: E402
 from measure.response import allpass_flatness_db  # noqa: E402
 from trim.macro import MODE_PINS, production_trim, signoff_macro  # noqa: E402
 
@@ -47,6 +48,16 @@ def main():
     macro.set(fcode=fcode, qcode=qcode, **MODE_PINS["ap"])
     print(f"ap_flat_trimmed_db = {allpass_flatness_db(*macro.sim.ac('v(vout)', 1e3, 20e6, 50)):.4f}")
     print(f"sweeps = {macro.sweeps}")
+
+    # Conveyors' headroom during 400 mVpp tones at the trimmed f0, low-pass then high-pass. The
+    # response settles within three cycles at a Q of 2, so eight cycles at a coarser step do here.
+    devices = watched_devices()
+    nets = terminal_nets(devices)
+    traces = {}
+    for mode in ("lp", "hp"):
+        print(f"tone {mode} at {f0_mid / 1e3:.1f} kHz")
+        *_, traces[mode] = play_tone(macro, mode, fcode, qcode, f0_mid, (), devices, nets, cycles=8, step=4e-9)
+    report_conveyor_margins(macro.sim, Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], devices, traces)
 
 
 if __name__ == "__main__":

@@ -379,3 +379,63 @@ extraction and the other blocks from their schematics, unless a line says otherw
      - None needed: adding it moves f0 by -0.002 % and ap_flat by +0.0004 dB at most.
      - wellcap bench (`signoff sim crossings/crossings.toml wellcap --corner
        tt,ss_cold,ff_hot`).
+
+Review of the class-AB X stage
+------------------------------
+
+RB1 and RB2 could not be closed with a class-A X stage, so the conveyor's X stage and Z copy
+were made class AB. CA1 to CA6 are the hazards of that change, each found in a run of the
+schematic while the stage was built and each covered by the run in the last column, with
+dvcc, cfilt and rbank_f0 simulated from their extraction unless a line says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, with its result
+   * - CA1
+     - serious
+     - At a lower quiescent current the X loop lags more, so gamma's lead no longer
+       balances the lag of alpha and beta. The Q code went to 1 of 31 at ss_cold.
+     - A balance capacitor XCX from X to VSSA, whose current leaves X but is not copied
+       into Z, adds lead to gamma alone. The quiescent current is 1.5 IB.
+     - dvcc bench, equivalent poles of alpha and gamma at 1 MHz; trim bench and trim
+       sweep, Q codes at every corner (results/trim-sweep.md).
+   * - CA2
+     - serious
+     - The PMOS gate follows node a through the floating pair, and the balance capacitor
+       loads X, so the X loop loses phase margin: 14 % follower overshoot at tt with
+       100 fF of Miller capacitance.
+     - XCC is 140 fF.
+     - Row follower_overshoot (step bench, make check).
+   * - CA3
+     - serious
+     - At the high peak of X the NMOS driver runs near its least current and node a falls,
+       so the revision A mirror cascode left saturation at ff_hot.
+     - The mirror has twice the W/L of revision A, and its cascodes sit 7 kohm (XRVM)
+       above the X-stage cascode gate.
+     - Rows sat_margin and sat_margin_mc (make check), which include the mirror.
+   * - CA4
+     - serious
+     - The cascode gates must fall about 100 mV from tt to ff_hot. The long diode of
+       revision A rose instead.
+     - A VGS multiplier at a low density (XMV, XRV1, XRV2) sets vcnx.
+     - Rows sat_margin and sat_margin_mc.
+   * - CA5
+     - moderate
+     - THD at the trimmed f0 reads -41.7 dB at ss_cold in LP with 8 uA in the floating
+       pair, and -49.2 dB with 2 uA, because the input pairs' 0.28 V of linear range is
+       short of the 0.45 V that X swings at full scale.
+     - 2 uA in the floating pair, and input tails of 20 uA for 0.35 V of range.
+     - Row thd_f0, tightened to -50 dB (thd bench, make check); the crossings run.
+   * - CA6
+     - minor
+     - The sink that takes the floating pair's current from node a adds its noise and
+       offset to the input, and a copy of the mirror there would carry the mirror's
+       signal.
+     - XMFK is a 2 uA copy of the long diode XMB2, 0.6 by 4 um.
+     - Row noise (make check) and the psrr bench's vout_offset_mv.

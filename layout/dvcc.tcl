@@ -424,12 +424,12 @@ drop [expr {$xc + 8}] 27.9 48.025
 
 # Place XRVM right of the mirror, from vcm on the mirror cascodes' track down to vcnx, and
 # feed vcm from XMVS.
-res XRVM 62.2 8 0.5 13.4
-stack 62.2 14.98 2 3
-vw metal3 62.2 14.98 24.525
-stack 62.2 1.02 2 3
-hw metal3 62.2 63.3 1.02
-drop 63.3 1.02 27.9
+res XRVM 62.2 8 0.5 15.9
+stack 62.2 16.23 2 3
+vw metal3 62.2 16.23 24.525
+stack 62.2 -0.23 2 3
+hw metal3 62.2 63.3 -0.23
+drop 63.3 -0.23 27.9
 hw metal3 37.5 82.5 24.525
 drop 82.5 24.525 69.775
 

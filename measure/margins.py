@@ -147,3 +147,19 @@ def sample_terminals(t, values, nets, devices, tone_hz, count=48):
     level = {net: np.interp(instants, t, v) for net, v in zip(nets, values)}
     level["0"] = np.zeros_like(instants)
     return np.array([level[net] for *_, four in devices for net in four])
+
+
+def play_tone(macro, mode, fcode, qcode, tone_hz, nodes, devices, nets, cycles=14, step=2e-9):
+    """A full-scale tone that keeps the given nodes and every watched device's terminal voltages."""
+    t, values = macro.tone(mode, fcode, qcode, tone_hz, cycles, step, tuple(nodes) + tuple(f"v({net})" for net in nets))
+    return t, values[:len(nodes)], sample_terminals(t, values[len(nodes):], nets, devices, tone_hz)
+
+
+def report_conveyor_margins(sim, run_dir, header, devices, traces):
+    """Load the watched devices alone and print the conveyors' least margin during each tone."""
+    load_devices(sim, run_dir, header, devices)
+    for mode, bias in traces.items():
+        margins, _ = saturation_margins(sim, devices, bias)
+        margin, name = conveyor_margin(worst_by_group(devices, margins))
+        print(f"conveyor margin {mode}: {1e3 * margin:.0f} mV at {name}")
+        print(f"dvcc_margin_mv = {1e3 * margin:.1f}")

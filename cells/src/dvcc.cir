@@ -15,7 +15,7 @@ XRVS VDDA svs VDDA rppd w=0.5u l=60u m=1 b=0 ; 31 kohm, the same 0.25 V drop at 
 XMV vcnx vg VSSA VSSA sg13_hv_nmos w=7.2u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls 98 mV from tt to ff_hot and rises 102 mV to ss_cold, as the X stage needs
 XRV1 vcnx vg VSSA rppd w=0.5u l=210u m=1 b=0 ; 109 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
 XRV2 vg VSSA VSSA rppd w=0.5u l=377u m=1 b=0 ; 196 kohm, 4 uA at one VGS
-XRVM vcm vcnx VSSA rppd w=0.5u l=13.4u m=1 b=0 ; 7 kohm, lifts the mirror cascodes 56 mV above vcnx, for XML2 at ff_hot
+XRVM vcm vcnx VSSA rppd w=0.5u l=15.9u m=1 b=0 ; 8.3 kohm, lifts the mirror cascodes 66 mV above vcnx, for XML2 at ff_hot
 
 ** split-tail input pairs
 XMT1 s1 IB st1 VDDA sg13_hv_pmos w=10u l=1u ng=8 m=1 ; 20 uA tail, one per input device; 16 uA left the pairs short of range at full scale at ss_cold

@@ -196,8 +196,7 @@ and the mirror with a 400 mVpp tone at the trimmed f0, and for the output noise 
 194.4 to at most 180 uVrms, with the X stage kept class A. Three attempts were run on the
 DVCC+ schematic in the macro (fullscale bench of the crossings configuration, dvcc and step
 benches, and the noise bench's trim followed by a split of the integrated noise by device).
-None met both aims, so the conveyor is still revision A and these two items stand in
-signoff/pending.
+None met both aims with a class-A stage. The class-AB stage of the next section met both.
 
 - Revision A at the low peak of X in LP (`signoff sim crossings/crossings.toml fullscale
   --corner ff_hot,ss_cold --schematic`): XMNXC -93 mV and XMNX +103 mV, XMNZC -116 mV and
@@ -239,8 +238,61 @@ takes about 0.2 V and each VDSAT 0.14 to 0.18 V at 85 C, which leaves 8 to 14 mV
 margins together whatever the cascode gate, and 70 to 80 mV at tt. Less degeneration costs
 the noise margin, and no cascode costs THD at f0. A class-AB X stage, whose NMOS carries the
 signal current and a small standing current at the low peak, or an X-stage current that does
-not rise with temperature, removes the conflict. Either changes the conveyor's architecture,
-which takes a design review first.
+not rise with temperature, removes the conflict. The class-AB stage was chosen, because it
+also lowers the standing current and with it the noise of every X-stage device.
+
+## Revision B: the class-AB X stage
+
+The X stage and its Z copy are now class AB. Node a drives the NMOS drivers XMNX and XMNZ as
+before, and a floating pair (XMFP, XMFN) carries node a to the gate pg of the PMOS sources
+XMPX and XMPZ, as in the AGND buffer. Two replica stacks set the quiescent current to about
+1.5 IB (15 uA at tt). At the low peak of X the NMOS stack carries the signal current and
+less than that quiescent current on top of it, where the class-A stage added 5 IB. Both gates are shared with the Z copy, so the
+control's own noise and the floating pair's current move X and Z alike and do not reach Z.
+Each step below was run on the schematic of that step unless it says extracted.
+
+- The first cut kept the revision A cascode bias and mirror. The slack of driver and cascode
+  together at ff_hot rose from 8 to 14 mV to 135 mV in LP, but THD at the trimmed f0 read
+  -45.1 dB at ss_cold in LP, the mirror kept 6 to 8 mV at ss_cold, and the mirror cascode
+  XML2C fell to -5 mV at ff_hot (fullscale bench, `signoff sim crossings/crossings.toml
+  fullscale --corner tt,ss_cold,ff_hot --schematic`). At the high peak of X the NMOS driver
+  runs near its least current, so node a falls further than in class A, and XML2C's drain is
+  node a.
+- The cascode gates need to fall about 100 mV from tt to ff_hot and rise about 80 mV to
+  ss_cold, since the drivers' VGS does. The long diode XMB2 moved the other way (1.115,
+  1.127 and 1.164 V). The X and Z cascodes now take vcnx from a VGS multiplier (XMV, XRV1,
+  XRV2) at a density low enough for a strong negative temperature coefficient, and XRCX is
+  gone.
+- The mirror now has twice the W/L of revision A at a longer L (52 by 3 um), for less
+  VDSAT and less flicker noise, and its cascodes take vcm, 7 kohm above vcnx (XRVM), so that
+  XML2 and XML2C share node a's room at ff_hot. A 104 by 4 um mirror gave 172.8 uVrms but
+  10.1 % follower overshoot at ff_hot (step bench), because its gate capacitance slows node
+  b. 78 by 3 um gave 173.8 uVrms and 7.9 %.
+- With the quiescent current cut to 1.1 IB, the X loop lagged more: the equivalent pole of
+  alpha at 1 MHz fell from 58.0 to 44.7 MHz at ss_cold while gamma's lead stayed at 55 MHz
+  (dvcc bench, `signoff sim signoff/gunbiq.toml dvcc --corner ss_cold --schematic`), and the
+  Q code went to 1 at ss_cold (fullscale bench). A balance capacitor XCX from X to VSSA
+  restores it: its current leaves X but is not copied into Z, so it adds lead to gamma only.
+  The quiescent current went back up to 1.5 IB for the same reason.
+- The follower overshot by 14 % at tt with 100 fF of Miller capacitance and the balance
+  capacitor, and by 10.0 % at ff_hot on the extracted cell with 120 fF (step bench). XCC is
+  now 140 fF, and XCX 20 fF: 2.8, 0.8 and 5.6 % at tt, ss_cold and ff_hot, extracted.
+- THD at the trimmed f0 read -41.7 dB at ss_cold in LP with 8 uA in the floating pair and
+  -49.2 dB with 2 uA (fullscale bench). The larger pair current couples pg more tightly to
+  node a. The input pairs then set the limit: a full-scale tone swings X by 0.45 V, beyond
+  the 0.28 V of linear range of a 16 uA split tail over 17.6 kohm. The tails are now 20 uA
+  (0.35 V), and THD reads -55.5 dB at ss_cold in LP.
+- Drivers of 96 by 1 um cut the noise to 170.2 uVrms, but their gate capacitance on node a
+  raised the overshoot to 14 to 17 %, so the drivers stay at 48 by 0.5 um.
+- The output noise at ff_hot in HP is 171.5 uVrms on the extracted core (noise bench,
+  `signoff sim signoff/gunbiq.toml noise --corner ff_hot`). Split by device on the schematic
+  (noisesplit bench, `signoff sim crossings/crossings.toml noisesplit --corner ff_hot
+  --schematic`, codes 27/29, 171.7 uVrms): DVCC1 62.5 % of the power, of which XMNX and
+  XMNZ 16.0 % (64 % of it flicker), XML1 and XML2 15.2 % (22 % flicker), XRNX and XRNZ
+  10.2 %, XRPX and XRPZ 4.8 %, XR1 and XR2 4.5 %; DVCC2 24.4 %, the AGND buffer 4.5 %, the
+  output buffer 4.1 %, the banks 4.2 %. Against revision A (194.8 uVrms, the split in the
+  previous section), the drivers' noise power fell by 38 % and their degeneration's by
+  48 %, because both run at 1.5 IB instead of 5 IB.
 
 ## Input wells of the drawn DVCC+
 
