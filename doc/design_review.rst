@@ -62,8 +62,8 @@ First review
        agnd_dev_mv.
      - agnd bench (make blocks): output impedance at most 24.6 ohm to 2 MHz. Its
        quiescent current is 142 uA at tt but 209 uA at ff_hot, over the 150 uA
-       budget. thd bench (make check): thd_f0_db -48.6 dB at worst (ff_hot, LP),
-       AGND moves by at most 1.4 mV. The crossings run plays the same tones at
+       budget. thd bench (make check): thd_f0_db -55.0 dB at worst (ss_cold, LP),
+       AGND moves by at most 1.12 mV. The crossings run plays the same tones at
        x_ss_cold and x_ss_bcs (results/crossings.md).
    * - DR5
      - serious
@@ -196,8 +196,8 @@ other blocks from their schematics (make check).
      - The thd bench runs the production trim and plays both tones at the part's
        own f0. It found -36.1 dB in LP at ss_cold, mended in the DVCC+ X stage (see
        the design notes). The project's own row thd_f0 keeps the case.
-     - thd bench, row thd_f0 (at most -46 dB), make check, extracted: -48.6 dB at
-       worst (ff_hot, LP), -50.5 dB at ss_cold, with AGND moving by at most 1.4 mV.
+     - thd bench, row thd_f0 (at most -50 dB since revision B), make check, extracted:
+       -55.0 dB at worst (ss_cold, LP), with AGND moving by at most 1.12 mV.
    * - FR3
      - minor
      - The thd post-processor printed the peak amplitude under the label mVpp, a
@@ -329,20 +329,20 @@ extraction and the other blocks from their schematics, unless a line says otherw
      - With a 400 mVpp tone at the trimmed f0, the X stage and the Z copy run out of
        headroom: XMNZC -115.2 mV and XMNXC -93 mV at ff_hot in LP, XMNX -13 mV at
        ss_cold, and the mirror at 9 mV.
-     - Not fixed. The class-A X stage leaves 8 to 14 mV for driver and cascode together at
-       ff_hot, because its current follows the reference (92 uA at the low peak). A
-       class-AB X stage or a current that does not rise with temperature changes the
-       conveyor's architecture and takes a review first. Open as dvcc-headroom in
-       signoff/pending.
-     - fullscale bench (`signoff sim crossings/crossings.toml fullscale --corner
-       ff_hot`): sat_margin_mv -115.2 mV. The three attempts are in the design notes.
+     - The class-A X stage left 8 to 14 mV for driver and cascode together at ff_hot,
+       because its current follows the reference (92 uA at the low peak), and three
+       attempts with it failed (design notes). The X stage and the Z copy are now class AB
+       at 1.5 IB, with their own cascode bias (CA1 to CA6 below).
+     - Rows sat_margin and sat_margin_mc (thd and trim benches, make check): 52 mV at
+       ff_hot (XMFK of DVCC2, LP), 64 mV on the 10 samples at tt. Before: -115.2 mV at
+       ff_hot (fullscale bench). The crossings run adds 10 samples at ss_cold.
    * - RB2
      - moderate
      - The output noise reads 194.4 uVrms at ff_hot in HP against the 200 uVrms row.
-     - Not fixed. The attempts that reached 168.9 and 173.4 uVrms lost THD at f0 or
-       headroom. Open as noise-margin in signoff/pending.
-     - noise bench, row noise (make check): 194.8 uVrms at ff_hot in HP. The noisesplit
-       bench splits it by device (design notes).
+     - The class-AB X stage of RB1 runs its drivers and their degeneration at 1.5 IB
+       instead of 5 IB, and the mirror is longer.
+     - Row noise (noise bench, make check): 171.5 uVrms at ff_hot in HP, against 194.8
+       before. The noisesplit bench splits both by device (design notes).
    * - RB3
      - moderate
      - Rail rejection at 10 MHz reads 21.7 dB at ss_cold (stretch row 30 dB), and the AGND
@@ -356,16 +356,16 @@ extraction and the other blocks from their schematics, unless a line says otherw
      - The inverter's gain is 1.10 (11 rppd units over 10), from k = 1 + epsilon +
        epsilon_c measured over the corners and codes (design notes). One gain can't follow
        the damping over every code.
-     - Row ap_flat (make check): 0.30 to 0.31 dB. ap_flat_trimmed_db (trim bench): 0.30,
-       0.58 and 0.45 dB at tt, ss_cold and ff_hot. Open as ap-flat-codes in
+     - Row ap_flat (make check): 0.28 to 0.31 dB. ap_flat_trimmed_db (trim bench, make
+       check): 0.32, 0.70 and 0.47 dB at tt, ss_cold and ff_hot. Open as ap-flat-codes in
        signoff/pending.
    * - RB5
      - moderate
      - The macro draws 1.205 mA at ff_hot, over the 1.2 mA that the specification
        states at typical.
      - The inverter's output stage at 6 IB (DR17).
-     - idd bench with every pin high, row supply_current_corners (make check): 0.819,
-       0.607 and 1.105 mA at tt, ss_cold and ff_hot.
+     - idd bench with every pin high, row supply_current_corners (make check): 0.743,
+       0.544 and 1.010 mA at tt, ss_cold and ff_hot, with the class-AB X stage of RB1.
    * - RB6
      - minor
      - The output offset from VCM was not reported.

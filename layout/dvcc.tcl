@@ -413,7 +413,7 @@ lassign $pin(XRV2.1) x y
 vw metal1 $x -13.7 $y
 stack $x $y 2 3
 
-# route vcnx from the divider, XMV and XMVS to the mirror cascodes and the X and Z cascodes
+# route vcnx from the divider and XMV to the X and Z cascodes on its own track
 lassign $pin(XRV1.0) x y
 stack $x $y 2 3
 drop $x $y 27.9

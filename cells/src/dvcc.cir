@@ -12,8 +12,8 @@ XMB4 vcp vcn VSSA VSSA sg13_hv_nmos w=0.6u l=4u ng=1 m=1 ; copies 2 uA to the PM
 XMB3 vcp vcp VDDA VDDA sg13_hv_pmos w=0.6u l=6u ng=1 m=1 ; long diode, VSG near 1.8 V keeps the degenerated PMOS sources saturated
 XMVS vcm IB svs VDDA sg13_hv_pmos w=4u l=1u ng=4 m=1 ; 8 uA into the VGS multiplier
 XRVS VDDA svs VDDA rppd w=0.5u l=60u m=1 b=0 ; 31 kohm, the same 0.25 V drop at 8 uA
-XMV vcnx vg VSSA VSSA sg13_hv_nmos w=7.2u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls 98 mV from tt to ff_hot and rises 102 mV to ss_cold, as the X stage needs
-XRV1 vcnx vg VSSA rppd w=0.5u l=210u m=1 b=0 ; 109 kohm, with XRV2 sets vcnx to 1.35 VGS, the X and Z cascode gate
+XMV vcnx vg VSSA VSSA sg13_hv_nmos w=7.2u l=0.6u ng=2 m=1 ; VGS multiplier device, at a low density so that vcnx falls and rises about 100 mV from tt to ff_hot and ss_cold, as the X stage needs
+XRV1 vcnx vg VSSA rppd w=0.5u l=210u m=1 b=0 ; 109 kohm, with XRV2 sets vcnx to 1.56 VGS, the X and Z cascode gate
 XRV2 vg VSSA VSSA rppd w=0.5u l=377u m=1 b=0 ; 196 kohm, 4 uA at one VGS
 XRVM vcm vcnx VSSA rppd w=0.5u l=15.9u m=1 b=0 ; 8.3 kohm, lifts the mirror cascodes 66 mV above vcnx, for XML2 at ff_hot
 
@@ -45,7 +45,7 @@ XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the ze
 XCX X VSSA cap_cmim w=3.65u l=3.65u m=1 ; 20 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
 
 ** X stage
-XMPX px pg spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; class-AB source, 20 uA quiescent, gate driven with a through the floating pair
+XMPX px pg spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; class-AB source, 15 uA quiescent, gate driven with a through the floating pair
 XRPX VDDA spx VDDA rppd w=1u l=19.2u m=1 b=0 ; 5.0 kohm degeneration, 0.25 V like XRB, cuts the source noise that reaches Z
 XMPXC X vcp px VDDA sg13_hv_pmos w=16u l=0.45u ng=2 m=1 ; cascode for source rejection
 XMNXC X vcnx nx VSSA sg13_hv_nmos w=48u l=0.45u ng=8 m=1 ; wide cascode, low VDSAT leaves room for XRNX at X = 0.51 V

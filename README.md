@@ -57,61 +57,66 @@ none of the drawn blocks.
 The row figures come from `signoff run signoff/gunbiq.toml`, the run of `make check`, at tt,
 ss_cold (ss, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 3.6 V, 85 C, bcs passives), with
 10 fixed-seed mismatch samples at tt. Its verdict is SIGNOFF PASS, with every row met,
-the two stretch rows too. thd_f0 and supply_current_corners are the project's own rows.
+the two stretch rows too. thd_f0, sat_margin, sat_margin_mc and supply_current_corners are the
+project's own rows.
 
 | row | limit | worst figure | worst at | view | run |
 |---|---|---|---|---|---|
-| f0_trimmed | 980 to 1020 kHz | 992.4 kHz | tt, read at 3.0 V | extracted core | trim bench, make check |
-| f0_trimmed_mc | 980 to 1020 kHz | 990.6 kHz | tt, sample 8, read at 3.0 V | extracted core | trim bench, make check |
-| f0_drift | -6 to +6 % | -1.09 % | ss_cold, 85 C | extracted core | drift bench, make check |
-| q_trimmed | 1.8 to 2.2 | 2.011 | tt, read at 3.6 V | extracted core | trim bench, make check |
-| q_trimmed_mc | 1.8 to 2.2 | 1.984 | tt, sample 9 | extracted core | trim bench, make check |
-| psrr_100k | at least 40 dB | 76.6 dB | ss_cold | extracted core | psrr bench, make check |
-| psrr_100k_mc | at least 40 dB | 67.1 dB | tt, sample 5 | extracted core | psrr bench, make check |
-| thd | at most -50 dB | -78.0 dB | ff_hot | extracted core | thd bench, make check |
-| noise | at most 200 uVrms | 194.8 uVrms | ff_hot, HP | extracted core | noise bench, make check |
-| supply_current | at most 1.2 mA | 0.819 mA | tt | extracted core | idd bench, make check |
-| function_tt | at most 1.0 dB | 0.494 dB | tt | extracted core | function bench, make check |
-| function | at most 1.0 dB | 0.504 dB | ss_cold | extracted core | function bench, make check |
+| f0_trimmed | 980 to 1020 kHz | 991.4 kHz | tt, read at 3.0 V | extracted core | trim bench, make check |
+| f0_trimmed_mc | 980 to 1020 kHz | 1008.3 kHz | tt, sample 1, read at 3.6 V | extracted core | trim bench, make check |
+| f0_drift | -6 to +6 % | -1.10 % | ss_cold, 85 C | extracted core | drift bench, make check |
+| q_trimmed | 1.8 to 2.2 | 1.982 | ss_cold, read at 3.0 V | extracted core | trim bench, make check |
+| q_trimmed_mc | 1.8 to 2.2 | 1.983 | tt, sample 6 | extracted core | trim bench, make check |
+| psrr_100k | at least 40 dB | 70.6 dB | ss_cold | extracted core | psrr bench, make check |
+| psrr_100k_mc | at least 40 dB | 64.1 dB | tt, sample 3 | extracted core | psrr bench, make check |
+| thd | at most -50 dB | -81.4 dB | ff_hot | extracted core | thd bench, make check |
+| noise | at most 200 uVrms | 171.5 uVrms | ff_hot, HP | extracted core | noise bench, make check |
+| supply_current | at most 1.2 mA | 0.743 mA | tt | extracted core | idd bench, make check |
+| function_tt | at most 1.0 dB | 0.480 dB | tt | extracted core | function bench, make check |
+| function | at most 1.0 dB | 0.489 dB | ss_cold | extracted core | function bench, make check |
 | loop_pm | at least 60 deg | 66.8 deg | ff_hot, obuf | schematic | loop bench, make check |
-| follower_overshoot | at most 10 % | 4.85 % | ff_hot, DVCC+ X | extracted core | step bench, make check |
+| follower_overshoot | at most 10 % | 4.84 % | ff_hot, DVCC+ X | extracted core | step bench, make check |
 | startup_current | at least 1 uA | 7.53 uA | ss_cold | schematic | startup bench, make check |
 | startup_time | at most 20 us | 0.1 us | ss_cold | schematic | startup bench, make check |
-| thd_f0 (own row) | at most -46 dB | -48.7 dB | ff_hot, LP | extracted core | thd bench, make check |
-| supply_current_corners (own row) | at most 1.2 mA | 1.105 mA | ff_hot | extracted core | idd bench, make check |
-| model_f0 | at most 3 % | 0.210 % | ff_hot, F code 0 | model against extracted core | model bench, make check |
-| psrr_10m (stretch) | at least 30 dB | 36.1 dB | ss_cold | extracted core | psrr bench, make check |
-| ap_flat (stretch) | at most 0.5 dB | 0.315 dB | ss_cold | extracted core | function bench, make check |
+| thd_f0 (own row) | at most -50 dB | -55.0 dB | ss_cold, LP | extracted core | thd bench, make check |
+| sat_margin (own row) | at least 50 mV | 52 mV | ff_hot, LP, XMFK of DVCC2 | extracted core | thd bench, make check |
+| sat_margin_mc (own row) | at least 50 mV | 64 mV | tt, sample 2, LP, XMNX of DVCC2 | extracted core | trim bench, make check |
+| supply_current_corners (own row) | at most 1.2 mA | 1.010 mA | ff_hot | extracted core | idd bench, make check |
+| model_f0 | at most 3 % | 0.155 % | ff_hot, F code 0 | model against extracted core | model bench, make check |
+| psrr_10m (stretch) | at least 30 dB | 36.8 dB | ss_cold | extracted core | psrr bench, make check |
+| ap_flat (stretch) | at most 0.5 dB | 0.312 dB | ss_cold | extracted core | function bench, make check |
 
-Revision B of the AGND buffer and the all-pass inverter brought in both stretch rows and
-cut the supply current at ff_hot from 1.205 to 1.105 mA. The AGND buffer returns its
-source-side Miller current through a common gate, so no capacitor ties the gate of its
-source device to AGND, and the inverter has its own amplifier (apamp) with its output stage
-at 6 IB and a gain of 1.10, which matches the excess damping that the conveyors add (doc/
-design-notes.md). Three aims of revision B are not met and stand in signoff/pending with
-their measured figures: 50 mV of saturation margin on the conveyors' X stage, Z copy and
-mirror at full scale (-115.2 mV at ff_hot), an output noise of 180 uVrms (194.8 uVrms), and
-0.4 dB of all-pass flatness at every code (0.58 dB at the trimmed codes at ss_cold). The
-first two need a change of the conveyor's X stage, which the design notes analyse.
+Revision B brought in both stretch rows, cut the supply current at every corner and made
+the conveyors' X stage class AB. The AGND buffer returns its source-side Miller current
+through a common gate, so no capacitor ties the gate of its source device to AGND, and the
+inverter has its own amplifier (apamp) with its output stage at 6 IB and a gain of 1.10,
+which matches the excess damping that the conveyors add. In each DVCC+ a floating pair
+carries the driver's gate to the gate of the PMOS sources, so the X stage and its Z copy
+stand at 1.5 IB and carry the signal current on top of less than that, where the class-A
+stage of revision A added 5 IB. Every MOS of the X stage, the Z copy, the class-AB control
+and the mirror keeps at least 50 mV of VDS - VDSAT with a full-scale tone at the trimmed
+f0, and the output noise fell from 194.8 to 171.5 uVrms (doc/design-notes.md). One aim of
+revision B is not met and stands in signoff/pending with its measured figure: 0.4 dB of
+all-pass flatness at every code (0.70 dB at the trimmed codes at ss_cold).
 
-The psrr bench also prints the output offset from VCM: 0.64 to 1.38 mV over the corners
-and -18.2 to +23.0 mV over the 10 mismatch samples at tt (make check, extracted core).
+The psrr bench also prints the output offset from VCM: 1.15 to 2.45 mV over the corners
+and -5.6 to +17.5 mV over the 10 mismatch samples at tt (make check, extracted core).
 
 The production trim at 3.3 V and 27 C found these codes (trim bench, make check, extracted
 core). The codes are held while f0 and Q are read at 3.0, 3.3 and 3.6 V. At ff_hot the Q
-code is one short of the end of the R1 bank.
+code is one short of the end of the R1 bank, and at ss_cold two codes from the other end.
 
 | corner | untrimmed f0 | F code | Q code | f0 move over all Q codes | bandwidth move over all F codes | all-pass flatness |
 |---|---|---|---|---|---|---|
-| tt | 978.7 kHz | 14 (13 to 14 over mismatch) | 15 (13 to 15) | 0.06 % | 2.5 % | 0.30 dB (0.27 to 0.35) |
-| ss_cold | 819.8 kHz | 4 | 3 | 0.05 % | 2.2 % | 0.58 dB |
-| ff_hot | 1188.5 kHz | 27 | 30 | 0.08 % | 2.9 % | 0.45 dB |
+| tt | 977.9 kHz | 14 (13 to 14 over mismatch) | 14 (13 to 14) | 0.05 % | 5.1 % | 0.32 dB (0.29 to 0.37) |
+| ss_cold | 819.2 kHz | 4 | 2 | 0.04 % | 4.2 % | 0.70 dB |
+| ff_hot | 1187.5 kHz | 27 | 30 | 0.07 % | 6.4 % | 0.47 dB |
 
 The drawn blocks, each judged alone in its own configuration (`make check`):
 
 | block | configuration | area | row | worst |
 |---|---|---|---|---|
-| dvcc | signoff/dvcc.toml | 21125 um2 | alpha, 0.97 to 1.03 | 0.996 |
+| dvcc | signoff/dvcc.toml | 23205 um2 | alpha, 0.97 to 1.03 | 0.996 |
 | cfilt | signoff/cfilt.toml | 16030 um2 | capacitance, 8.8 to 11.2 pF | 9.06 to 11.05 pF |
 | rbank_f0 | signoff/rbank_f0.toml | 2982 um2 | code step, 0.8 to 2.4 % | 1.30 to 2.18 % |
 
@@ -129,14 +134,14 @@ bank, schematic bias, AGND buffer and control). The dvcc bench takes IB from the
 
 | block | figure | budget | worst | at |
 |---|---|---|---|---|
-| dvcc | supply current | 180 uA at tt | 175.7 uA at tt, 233.5 uA at ff_hot | |
-| dvcc | alpha, beta, gamma | within 3 % of 1 | 0.9961 (beta) | ss_cold |
-| dvcc | alpha and beta -3 dB frequency | 150 MHz at ss_cold | 148.1 MHz (alpha), missed | ss_cold |
-| dvcc | gamma, 3 dB deviation | 150 MHz at ss_cold | 40.0 MHz, a rise with a phase lead | ss_cold |
-| dvcc | rX | 100 ohm | 61.8 ohm | ss_cold |
-| dvcc | rZ | 1 Mohm | 6.26 Mohm | ff_hot |
-| dvcc | rail rejection to X at 100 kHz | 56 dB | 97.1 dB | ss_cold |
-| dvcc | input noise at 100 kHz | 40 nV/rtHz | 76.2 nV/rtHz, missed | ff_hot |
+| dvcc | supply current | 180 uA at tt | 137.4 uA at tt, 185.6 uA at ff_hot | |
+| dvcc | alpha, beta, gamma | within 3 % of 1 | 0.9959 (beta) | ff_hot |
+| dvcc | alpha and beta -3 dB frequency | 150 MHz at ss_cold | 59.2 MHz (alpha), missed | ss_cold |
+| dvcc | gamma, 3 dB deviation | 150 MHz at ss_cold | 29.6 MHz, a rise with a phase lead | ss_cold |
+| dvcc | rX | 100 ohm | 65.6 ohm | ff_hot |
+| dvcc | rZ | 1 Mohm | 11.6 Mohm | ff_hot |
+| dvcc | rail rejection to X at 100 kHz | 56 dB | 74.3 dB | ff_hot |
+| dvcc | input noise at 100 kHz | 40 nV/rtHz | 70.9 nV/rtHz, missed | ff_hot |
 | rbank | code step, R2/R3 bank | 0.8 to 2.4 % | 1.30 to 2.18 % | |
 | rbank | switch share of the segment | 0.1 | 0.051 | ff_hot |
 | agnd | quiescent current | 150 uA | 208.6 uA, missed | ff_hot |
@@ -150,13 +155,15 @@ bank, schematic bias, AGND buffer and control). The dvcc bench takes IB from the
 
 The conveyor's input noise budget is missed, but the output noise row is met, because
 the noise that counts is the Z current noise of the X stage (see doc/design-notes.md).
-The alpha pole of the extracted DVCC+ sits 1.3 % under its budget at ss_cold. The budget
-was set to keep the sum of f0/fp in the filter loop under 0.03, and the phase at 1 MHz
-still gives an equivalent pole of 56 MHz for alpha against a lead of 52 MHz for gamma, so
-the function and Q rows hold.
+The alpha bandwidth of the extracted class-AB DVCC+ is 59.2 MHz at ss_cold, well under its
+150 MHz budget, because its Miller capacitor is 140 fF for the follower overshoot. The
+budget was set to keep the sum of f0/fp in the filter loop under 0.03. What the filter
+sees is the phase at 1 MHz: an equivalent pole of 37.3 MHz for alpha against a lead of
+36.2 MHz for gamma at ss_cold (45.1 against 40.1 MHz at tt), which cancel as in revision A,
+so the function and Q rows hold and the Q codes stay within one code of where they were.
 
-The full-scale tone at the trimmed f0 gives -48.7 dB at worst (ff_hot, LP), with AGND
-moving by at most 1.15 mV (thd bench, make check). `make crossings` runs each block's
+The full-scale tone at the trimmed f0 gives -55.0 dB at worst (ss_cold, LP), with AGND
+moving by at most 1.12 mV (thd bench, make check). `make crossings` runs each block's
 shortest bench at six crossings of the ranges and writes results/crossings.md. Its
 fullscale bench plays 400 mVpp at the trimmed f0 in LP, HP and AP and prints the least
 VDS - VDSAT of every signal-path device and the least current in the all-pass inverter's

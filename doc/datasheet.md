@@ -34,7 +34,8 @@ Vout = (s^2 C1 C2 R1 R2 R3 VS1 + s C2 R2 R3 VS2 + R1 VS3) / (s^2 C1 C2 R1 R2 R3 
 
 with f0 = 1/(2 pi sqrt(C1 C2 R2 R3)), Q = R1 sqrt(C1/(C2 R2 R3)) and bandwidth 1/(R1 C1).
 A beta-multiplier reference biases every block, a class-AB buffer drives AGND from VCM,
-and a two-stage Miller follower (obuf) drives VOUT.
+and a two-stage Miller follower (obuf) drives VOUT. Each DVCC+ has split-tail PMOS input
+pairs and a class-AB X stage whose Z copy shares both gates, so Z carries the X current.
 
 ## Pins
 
@@ -124,27 +125,29 @@ the run of the datasheet's benches at the same corners.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
-| f0 before trim | codes 15/15, 3.3 V, 27 C | 819.8 | 978.7 | 1188.5 | kHz | extracted core | trim bench, make check |
-| f0 after trim | 3.0 to 3.6 V, 27 C | 992.4 | 994.8 | 1000.3 | kHz | extracted core | trim bench, make check |
+| f0 before trim | codes 15/15, 3.3 V, 27 C | 819.2 | 977.9 | 1187.5 | kHz | extracted core | trim bench, make check |
+| f0 after trim | 3.0 to 3.6 V, 27 C | 991.4 | 994.0 | 1000.1 | kHz | extracted core | trim bench, make check |
 | f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 990.5 | | 1009.4 | kHz | extracted core | trim bench, make trim-sweep |
 | F code found | 3.3 V, 27 C | 4 | 14 | 27 | | extracted core | trim bench, make check |
-| band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.968 | 1.976 | 1.981 | | extracted core | model bench, make check |
-| band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.995 | 2.010 | 2.011 | | extracted core | trim bench, make check |
+| band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.978 | 1.982 | 1.985 | | extracted core | model bench, make check |
+| band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.982 | 1.988 | 2.003 | | extracted core | trim bench, make check |
 | band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.984 | | 2.016 | | extracted core | trim bench, make trim-sweep |
-| Q code found | 3.3 V, 27 C | 3 | 15 | 30 | | extracted core | trim bench, make check |
-| f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.09 | | +0.90 | % | extracted core | drift bench, make check |
-| rail rejection at 100 kHz | low-pass, codes 15/15 | 76.6 | 77.5 | 78.1 | dB | extracted core | psrr bench, make check |
-| rail rejection at 100 kHz, mismatch | tt, 10 samples | 67.1 | | 79.9 | dB | extracted core | psrr bench, make check |
-| rail rejection at 10 MHz (stretch, at least 30 dB) | low-pass, codes 15/15 | 36.1 | 37.0 | 38.1 | dB | extracted core | psrr bench, make check |
-| output offset from VCM | low-pass operating point | 0.64 | 0.92 | 1.38 | mV | extracted core | psrr bench, make check |
-| output offset from VCM, mismatch | tt, 10 samples | -18.2 | | +23.0 | mV | extracted core | psrr bench, make check |
-| THD at 100 kHz | 400 mVpp low-pass tone from 50 ohm, trimmed | -91.6 | | -78.0 | dB | extracted core | thd bench, make check |
-| THD at f0 | 400 mVpp tone at the trimmed f0, low-pass and high-pass | -56.1 | -55.9 | -48.7 | dB | extracted core | thd bench, make check |
-| AGND excursion | the same tones at f0 | | | 1.15 | mV | extracted core | thd bench, make check |
-| output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 132.3 | 164.6 | 194.8 | uVrms | extracted core | noise bench, make check |
+| Q code found | 3.3 V, 27 C | 2 | 14 | 30 | | extracted core | trim bench, make check |
+| f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.10 | | +0.89 | % | extracted core | drift bench, make check |
+| rail rejection at 100 kHz | low-pass, codes 15/15 | 70.6 | 71.1 | 71.1 | dB | extracted core | psrr bench, make check |
+| rail rejection at 100 kHz, mismatch | tt, 10 samples | 64.1 | | 72.5 | dB | extracted core | psrr bench, make check |
+| rail rejection at 10 MHz (stretch, at least 30 dB) | low-pass, codes 15/15 | 36.8 | 37.8 | 39.1 | dB | extracted core | psrr bench, make check |
+| output offset from VCM | low-pass operating point | 1.15 | 1.55 | 2.45 | mV | extracted core | psrr bench, make check |
+| output offset from VCM, mismatch | tt, 10 samples | -5.6 | | +17.5 | mV | extracted core | psrr bench, make check |
+| THD at 100 kHz | 400 mVpp low-pass tone from 50 ohm, trimmed | -87.7 | | -81.4 | dB | extracted core | thd bench, make check |
+| THD at f0 | 400 mVpp tone at the trimmed f0, low-pass and high-pass | -57.7 | -56.2 | -55.0 | dB | extracted core | thd bench, make check |
+| AGND excursion | the same tones at f0 | | | 1.12 | mV | extracted core | thd bench, make check |
+| least VDS - VDSAT in the conveyors' X stage, Z copy, class-AB control and mirror | the same tones at f0 | 52 | 78 | | mV | extracted core | thd bench, make check |
+| the same, mismatch | tt, 10 samples, 27 C | 64 | | | mV | extracted core | trim bench, make check |
+| output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 124.2 | 147.6 | 171.5 | uVrms | extracted core | noise bench, make check |
 | output noise density at 100 kHz | trimmed, tt, over the five modes | 122.7 | | 126.4 | nV/rtHz | extracted core | noise bench, make datasheet |
-| supply current | all-pass (every block on) with every mode and trim pin high, after power-up | 0.607 | 0.819 | 1.105 | mA | extracted core | idd bench, make check |
-| current of each DVCC+ | the same | 132.8 | 175.7 | 233.5 | uA | extracted core | idd bench, make datasheet |
+| supply current | all-pass (every block on) with every mode and trim pin high, after power-up | 0.544 | 0.743 | 1.010 | mA | extracted core | idd bench, make check |
+| current of each DVCC+ | the same | 101.2 | 137.5 | 185.7 | uA | extracted core | idd bench, make datasheet |
 | current of the output buffer | the same | 159.1 | 210.5 | 280.0 | uA | schematic block in the extracted core | idd bench, make datasheet |
 | current of the all-pass inverter | the same | 58.6 | 77.3 | 102.4 | uA | schematic block in the extracted core | idd bench, make datasheet |
 | current of the AGND buffer | the same | 93.2 | 142.4 | 208.5 | uA | schematic block in the extracted core | idd bench, make datasheet |
@@ -152,19 +155,19 @@ the run of the datasheet's benches at the same corners.
 | current of the pin pull-downs | every mode and trim pin high | 10.8 | 11.9 | 13.2 | uA | extracted core | idd bench, make datasheet |
 | input range | THD at f0 as above | | 400 | | mVpp | extracted core | thd bench, make check |
 | output swing | low-pass tone at f0, 400 mVpp in | | 800 | | mVpp | extracted core | thd bench, make check |
-| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.49 | 0.50 | dB | extracted core | function bench, make check |
-| all-pass flatness to 2 MHz (stretch, at most 0.5 dB) | from the 1 kHz gain, codes 15/15 | 0.30 | 0.30 | 0.31 | dB | extracted core | function bench, make check |
-| all-pass flatness to 2 MHz | the same at the trimmed codes | 0.30 | 0.30 | 0.58 | dB | extracted core | trim bench, make check |
+| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.48 | 0.49 | dB | extracted core | function bench, make check |
+| all-pass flatness to 2 MHz (stretch, at most 0.5 dB) | from the 1 kHz gain, codes 15/15 | 0.28 | 0.30 | 0.31 | dB | extracted core | function bench, make check |
+| all-pass flatness to 2 MHz | the same at the trimmed codes | 0.32 | 0.32 | 0.70 | dB | extracted core | trim bench, make check |
 | output buffer phase margin | follower into 5 pF | 66.8 | 70.9 | 74.7 | deg | schematic | loop bench, make check |
 | all-pass inverter phase margin | 0.6 pF of switches on its output | 78.0 | 80.5 | 82.6 | deg | schematic | loop bench, make check |
-| follower overshoot | 20 mV step, each DVCC+ X and AGND | | 1.21 | 4.85 | % | extracted core | step bench, make check |
+| follower overshoot | 20 mV step, each DVCC+ X and AGND | | 2.02 | 4.84 | % | extracted core | step bench, make check |
 | reference current | after 1 us and 1 ms rail ramps | 7.53 | 9.94 | 13.20 | uA | schematic | startup bench, make check |
 | start-up time | from the end of each ramp to within 2 % | | 0 | 0.1 | us | schematic | startup bench, make check |
-| model f0 error | F codes 0, 15 and 31 at Q code 15, each corner | 0.008 | | 0.210 | % | model against extracted core | model bench, make check |
-| model band-pass Q error | codes 15/15 | -0.83 | -0.11 | +0.48 | % | model against extracted core | model bench, make check |
+| model f0 error | F codes 0, 15 and 31 at Q code 15, each corner | 0.019 | | 0.155 | % | model against extracted core | model bench, make check |
+| model band-pass Q error | codes 15/15 | -1.16 | -0.06 | +0.90 | % | model against extracted core | model bench, make check |
 
-The supply current is specified at typical (at most 1.2 mA, 0.819 mA met), and the
-project's own row holds it under 1.2 mA at every corner (1.105 mA at ff_hot, where every
+The supply current is specified at typical (at most 1.2 mA, 0.743 mA met), and the
+project's own row holds it under 1.2 mA at every corner (1.010 mA at ff_hot, where every
 block draws more). An all-pass tone of 400 mVpp at the trimmed f0 at ss_cold leaves at
 least 25.0 uA in the inverter's output sink and gives -46.9 dB THD (fullscale bench,
 `signoff sim crossings/crossings.toml fullscale --corner ss_cold`, extracted core).
@@ -194,7 +197,7 @@ level is not drawn.
 
 | block | area | matching |
 |---|---|---|
-| dvcc | 21125 um2 | input devices in a common-centroid row of separate n-wells with dummies, mirror pair and the X driver with its Z copy side by side |
+| dvcc | 23205 um2 | input devices in a common-centroid row of separate n-wells with dummies, mirror pair and the X driver with its Z copy side by side |
 | cfilt | 16030 um2 | eight 1.25 pF units in a common-centroid array with edge dummies |
 | rbank_f0 | 2982 um2 | unit segments in one array with dummies at both ends, switches beside their taps |
 
@@ -204,10 +207,10 @@ level is not drawn.
 
 ## Limitations
 
-- At the hot corners a full-scale tone at f0 takes the X and Z cascodes of the conveyors
-  into triode for about 0.1 V at the signal peaks (-115.2 mV at ff_hot). THD at f0 stays
-  below -46 dB.
-- The all-pass flatness is 0.30 to 0.31 dB at codes 15/15 but reaches 0.58 dB at the
+- At ff_hot a full-scale tone at f0 leaves the conveyors' floating-pair sink XMFK with
+  52 mV of VDS - VDSAT at the signal peak (thd bench, make check), against the 50 mV of
+  the project's own row sat_margin.
+- The all-pass flatness is 0.28 to 0.31 dB at codes 15/15 but reaches 0.70 dB at the
   codes that the trim finds at ss_cold, because the conveyors' excess damping follows the
   R1 and R2 codes and the inverter's gain of 1.10 is fixed.
 - C1 and C2 are two separate common-centroid arrays, so their 0.5 % match depends on a top
