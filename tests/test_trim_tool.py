@@ -215,7 +215,11 @@ def test_sweep_report_lists_every_die_and_failure(tmp_path):
     assert "| tt sample 2 | `tt/tt_temp_27_sample_2` | trim.search.TrimRangeError: f0 target" in failures
     assert "| tt sample 2 | `tt/tt_temp_27_sample_2` | no value for fcode, qcode" in failures
     assert "Q 1.7912 at 3.0 V lies outside 1.8 to 2.2" in failures
-    assert "no value for f0_move_over_q_pct, bw_move_over_f_pct, ap_flat_trimmed_db, sweeps, f0_khz at 3.6 V, q at 3.6 V" in failures
+    assert (
+        "no value for f0_move_over_q_pct, bw_move_over_f_pct, ap_flat_trimmed_db, sweeps, f0_khz at 3.6 V, q at 3.6 V, "
+        "conveyor margin in lp, conveyor margin in hp" in failures
+    )
+    assert "| 78 (lp, xdvcc2.xstage.xmnx) |" in text
     assert "ss_cold" not in failures and "| tt |" not in failures
     assert "The trimmed f0 lies farthest from 1000 kHz at 986.000 kHz (ff_hot, 3.0 V)" in text
     assert "The trimmed Q lies farthest from 2 at 1.7912 (tt sample 3, 3.0 V)" in text

@@ -25,6 +25,9 @@ F0_LIMITS = (F_TARGET * (1 - F0_TOLERANCE) / 1e3, F_TARGET * (1 + F0_TOLERANCE) 
 RUN_NAME = re.compile(r"^(?P<corner>[a-z0-9_]+?)_temp_(?P<temp>-?\d+)(?:_sample_(?P<sample>\d+))?$")
 FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
 SUPPLY = re.compile(r"^supply (?P<volts>\d+\.\d+) V$")
+TONE = re.compile(r"^tone (?P<mode>lp|hp) at \d+(\.\d+)? kHz$")
+MARGIN = re.compile(r"^conveyor margin (?P<mode>lp|hp): (?P<mv>-?\d+) mV at (?P<device>\S+)$")
+MODES = ("lp", "hp")
 
 
 class ReportError(Exception):
@@ -39,6 +42,7 @@ class Run:
     sample: int = None
     figures: dict = field(default_factory=dict)
     supplies: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
 
     @property
@@ -65,6 +69,16 @@ def parse_log(path, run):
             run.problems.append(tail[-1] if tail else "traceback without a message")
             return
 
+        # Keep the conveyors' least saturation margin of each tone with its device
+        if TONE.match(text):
+            continue
+        margin = MARGIN.match(text)
+        if margin:
+            if margin.group("mode") in run.margins:
+                raise ReportError(f"{path}:{number}: margin of {margin.group('mode')} printed twice")
+            run.margins[margin.group("mode")] = (float(margin.group("mv")), margin.group("device"))
+            continue
+
         volts = SUPPLY.match(text)
         if volts:
             supply = volts.group("volts")
@@ -84,6 +98,8 @@ def parse_log(path, run):
         if not math.isfinite(value):
             run.problems.append(f"{name} is {value}")
             continue
+        if name == "dvcc_margin_mv":
+            continue
         if name in PER_SUPPLY and supply is not None:
             target = run.supplies[supply]
         elif name in SINGLE:
@@ -99,6 +115,7 @@ def check_run(run):
     """List every value the run did not give and every trimmed figure outside its limits."""
     missing = [name for name in SINGLE if name not in run.figures]
     missing += [f"{name} at {supply} V" for supply in SUPPLIES for name in PER_SUPPLY if run.value(name, supply) is None]
+    missing += [f"conveyor margin in {mode}" for mode in MODES if mode not in run.margins]
     if missing:
         run.problems.append("no value for " + ", ".join(missing))
     for supply in SUPPLIES:
@@ -201,13 +218,21 @@ def spread_line(runs):
     ]
 
 
+def least_margin(run):
+    """The conveyors' least margin over both tones, as text with its mode and device."""
+    if not run.margins:
+        return "no value"
+    mode, (mv, device) = min(run.margins.items(), key=lambda item: item[1][0])
+    return f"{mv:.0f} ({mode}, {device})"
+
+
 def die_row(run):
     f0 = " / ".join(cell(run.value("f0_khz", supply), 1) for supply in SUPPLIES)
     q = " / ".join(cell(run.value("q", supply), 3) for supply in SUPPLIES)
     return (
         f"| {run.label} | {cell(run.value('f0_untrimmed_khz'), 1)} | {cell(run.value('fcode'), 0)} | "
         f"{cell(run.value('qcode'), 0)} | {f0} | {q} | {cell(run.value('ap_flat_trimmed_db'), 2)} | "
-        f"{cell(run.value('sweeps'), 0)} | `{run.name}` |"
+        f"{least_margin(run)} | {cell(run.value('sweeps'), 0)} | `{run.name}` |"
     )
 
 
@@ -256,8 +281,8 @@ def render(base, runs):
         "## Dice",
         "",
         "| die | untrimmed f0 (kHz) | F code | Q code | f0 at 3.0 / 3.3 / 3.6 V (kHz) | Q at 3.0 / 3.3 / 3.6 V "
-        "| all-pass flatness (dB) | sweeps | run |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| all-pass flatness (dB) | conveyor margin (mV) | sweeps | run |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *[die_row(run) for run in runs],
         "",
         "## Failures",

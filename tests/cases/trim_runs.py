@@ -11,6 +11,9 @@ def bench_log(untrimmed, fcode, qcode, f0s, qs, sweeps=24):
     for supply, f0, q in zip(SUPPLIES, f0s, qs):
         lines += [f"supply {supply} V", f"f0_khz = {f0:.3f}", f"q = {q:.4f}"]
     lines += ["f0_move_over_q_pct = 0.058", "bw_move_over_f_pct = 2.498", "ap_flat_trimmed_db = 0.3047", f"sweeps = {sweeps}"]
+    lines += ["tone lp at 994.6 kHz", "tone hp at 994.6 kHz"]
+    lines += ["conveyor margin lp: 78 mV at xdvcc2.xstage.xmnx", "dvcc_margin_mv = 78.3"]
+    lines += ["conveyor margin hp: 92 mV at xdvcc2.xstage.xmnx", "dvcc_margin_mv = 92.4"]
     return "\n".join(lines) + "\n"
 
 

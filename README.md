@@ -167,8 +167,9 @@ moving by at most 1.12 mV (thd bench, make check). `make crossings` runs each bl
 shortest bench at six crossings of the ranges and writes results/crossings.md. Its
 fullscale bench plays 400 mVpp at the trimmed f0 in LP, HP and AP and prints the least
 VDS - VDSAT of every signal-path device and the least current in the all-pass inverter's
-sink (25.1 uA at x_ss_cold). On the extracted core, `signoff sim crossings/crossings.toml
-fullscale --corner ff_hot` gives the -115.2 mV of the open headroom item. The same
+sink (25.1 uA at x_ss_cold), and it runs again on 10 mismatch samples at ss_cold. On the
+extracted core, `signoff sim crossings/crossings.toml fullscale --corner ff_hot` gives 52 mV
+for the conveyors in LP and HP, as the thd bench does. The same
 configuration holds two benches that you run on their own with `signoff sim`: noisesplit
 splits the output noise in HP by device (run it with --schematic for the devices' names),
 and wellcap adds the input wells' junction capacitance that the extraction leaves out.
@@ -179,13 +180,14 @@ their phase at 1 MHz, rX, rZ and the Y and Z node capacitances) and the output b
 one-pole follower at its loop's unity-gain frequency, and keeps every other block, bank and
 capacitor as it is in the macro. The model bench takes each parameter from the dvcc and loop
 decks at the corner of its run. Against the extracted core at F codes 0, 15 and 31 its f0
-differs by 0.008 to 0.228 % and its band-pass Q by -0.83 to +0.48 %, and scaling alpha of
+differs by 0.019 to 0.155 % and its band-pass Q by -1.16 to +0.90 %, and scaling alpha of
 DVCC1 by 0.97 moves its f0 by -1.51 % (model bench, make check). On 500 model dice drawn
 from the conveyors' corner and mismatch spread, the production trim brings every die to
-991.8 to 1008.6 kHz and Q 1.98 to 2.02, with at least six codes spare at each end of both
+991.2 to 1008.1 kHz and Q 1.98 to 2.02, with at least six codes spare at each end of both
 banks (`make trim-yield`, results/trim-yield.md). results/trim-sweep.md records the
-production trim of the transistor macro at every corner and on 30 mismatch samples
-(`make trim-sweep`).
+production trim of the transistor macro at every corner and on 30 mismatch samples, with
+the conveyors' least saturation margin during full-scale tones on each die (59 to 93 mV,
+`make trim-sweep`).
 
 ![Five responses at typical](doc/responses_tt.png)
 

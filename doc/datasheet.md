@@ -127,11 +127,11 @@ the run of the datasheet's benches at the same corners.
 |---|---|---|---|---|---|---|---|
 | f0 before trim | codes 15/15, 3.3 V, 27 C | 819.2 | 977.9 | 1187.5 | kHz | extracted core | trim bench, make check |
 | f0 after trim | 3.0 to 3.6 V, 27 C | 991.4 | 994.0 | 1000.1 | kHz | extracted core | trim bench, make check |
-| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 990.5 | | 1009.4 | kHz | extracted core | trim bench, make trim-sweep |
+| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 989.7 | | 1009.7 | kHz | extracted core | trim bench, make trim-sweep |
 | F code found | 3.3 V, 27 C | 4 | 14 | 27 | | extracted core | trim bench, make check |
 | band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.978 | 1.982 | 1.985 | | extracted core | model bench, make check |
 | band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.982 | 1.988 | 2.003 | | extracted core | trim bench, make check |
-| band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.984 | | 2.016 | | extracted core | trim bench, make trim-sweep |
+| band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.983 | | 2.016 | | extracted core | trim bench, make trim-sweep |
 | Q code found | 3.3 V, 27 C | 2 | 14 | 30 | | extracted core | trim bench, make check |
 | f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.10 | | +0.89 | % | extracted core | drift bench, make check |
 | rail rejection at 100 kHz | low-pass, codes 15/15 | 70.6 | 71.1 | 71.1 | dB | extracted core | psrr bench, make check |
@@ -145,7 +145,7 @@ the run of the datasheet's benches at the same corners.
 | least VDS - VDSAT in the conveyors' X stage, Z copy, class-AB control and mirror | the same tones at f0 | 52 | 78 | | mV | extracted core | thd bench, make check |
 | the same, mismatch | tt, 10 samples, 27 C | 64 | | | mV | extracted core | trim bench, make check |
 | output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 124.2 | 147.6 | 171.5 | uVrms | extracted core | noise bench, make check |
-| output noise density at 100 kHz | trimmed, tt, over the five modes | 122.7 | | 126.4 | nV/rtHz | extracted core | noise bench, make datasheet |
+| output noise density at 100 kHz | trimmed, tt, over the five modes | 103.7 | | 108.0 | nV/rtHz | extracted core | noise bench, make datasheet |
 | supply current | all-pass (every block on) with every mode and trim pin high, after power-up | 0.544 | 0.743 | 1.010 | mA | extracted core | idd bench, make check |
 | current of each DVCC+ | the same | 101.2 | 137.5 | 185.7 | uA | extracted core | idd bench, make datasheet |
 | current of the output buffer | the same | 159.1 | 210.5 | 280.0 | uA | schematic block in the extracted core | idd bench, make datasheet |
@@ -169,7 +169,7 @@ the run of the datasheet's benches at the same corners.
 The supply current is specified at typical (at most 1.2 mA, 0.743 mA met), and the
 project's own row holds it under 1.2 mA at every corner (1.010 mA at ff_hot, where every
 block draws more). An all-pass tone of 400 mVpp at the trimmed f0 at ss_cold leaves at
-least 25.0 uA in the inverter's output sink and gives -46.9 dB THD (fullscale bench,
+least 25.0 uA in the inverter's output sink and gives -51.5 dB THD (fullscale bench,
 `signoff sim crossings/crossings.toml fullscale --corner ss_cold`, extracted core).
 
 ## Typical performance curves
@@ -180,8 +180,8 @@ least 25.0 uA in the inverter's output sink and gives -46.9 dB THD (fullscale be
 
 ![Rail rejection](datasheet_psrr.png)
 
-The rail rejection is above 76 dB at 100 kHz, 53.1 to 55.0 dB at 1 MHz, 50.3 to 51.7 dB
-at 2 MHz, 36.1 to 38.1 dB at 10 MHz and 29.6 to 31.3 dB at 20 MHz over the three corners
+The rail rejection is above 70 dB at 100 kHz, 49.1 to 53.6 dB at 1 MHz, 56.8 to 61.9 dB
+at 2 MHz, 36.8 to 39.1 dB at 10 MHz and 30.3 to 31.7 dB at 20 MHz over the three corners
 (psrr bench, make datasheet). Above 1 MHz the AGND buffer's rail dominates, and it reaches
 VOUT through 1 - H_LP.
 
@@ -207,6 +207,9 @@ level is not drawn.
 
 ## Limitations
 
+- THD at the trimmed f0 is -55.0 dB at worst over the corners, but over 10 mismatch
+  samples at ss_cold it spreads from -53.9 to -45.4 dB in LP (fullscale bench, crossings
+  run, schematic).
 - At ff_hot a full-scale tone at f0 leaves the conveyors' floating-pair sink XMFK with
   52 mV of VDS - VDSAT at the signal peak (thd bench, make check), against the 50 mV of
   the project's own row sat_margin.

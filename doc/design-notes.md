@@ -92,7 +92,7 @@ Each design failure met while building Gunbiq, with its cause and the fix.
     kohm degeneration for the same 0.25 V drop as the reference), 37.5 uA at ss_cold.
   - The X-stage cascodes took their gate from the mirror's cascode bias, which was set
     before XRNX was added. At the low peak of X the driver sat 27 mV inside triode (fullscale
-    bench, x_ss_cold). XRCX (30 kohm) now lifts the X and Z cascode gates (vcnx) above vcn.
+    bench, x_ss_cold). XRCX (30 kohm) was added to lift the X and Z cascode gates (vcnx) above vcn.
   The low-pass tone now gives -49.9 dB at ss_cold and the high-pass tone -54.8 dB (fullscale
   bench in the crossings run). The project's own row thd_f0 (at most -46 dB, thd bench, every
   corner) keeps this case in make check.
@@ -294,6 +294,16 @@ Each step below was run on the schematic of that step unless it says extracted.
   previous section), the drivers' noise power fell by 38 % and their degeneration's by
   48 %, because both run at 1.5 IB instead of 5 IB.
 
+- The crossings run was made again on this conveyor (results/crossings.md, schematic, no
+  run failed). The conveyors keep at least 53 mV at x_ss_bcs (XMNZC, LP) and 91 mV at
+  x_ss_cold, and the all-pass tone gives -48.8 dB at x_ss_cold and -47.9 dB at x_ss_bcs,
+  against -47.0 and -44.0 dB before. On 10 mismatch samples at ss_cold the conveyors keep
+  79 to 112 mV, but THD at the trimmed f0 in LP spreads from -53.9 to -45.4 dB, and five
+  samples miss -50 dB. Revision A on the same samples gave -29.1 to -44.8 dB in LP
+  (`signoff sim crossings/crossings.toml fullscale --corner ss_cold --schematic --samples
+  10` at the revision A commit 3f15a43). The row thd_f0 is judged at the corners only, so
+  this spread stands in signoff/pending as thd-f0-mismatch.
+
 ## Input wells of the drawn DVCC+
 
 - Each DVCC+ input half has an n-well of its own tied to its source (s1 to s4), and the
@@ -358,14 +368,17 @@ Each step below was run on the schematic of that step unless it says extracted.
 - The excess damping scales with R1 (x1.5 between Q codes 3 and 30) and grows with the F
   code from 0 to 15, so one ratio can't hold every code: at the trimmed codes the flatness
   is 0.30 dB at tt, 0.58 dB at ss_cold and 0.45 dB at ff_hot (ap_flat_trimmed_db, trim
-  bench, extracted core). Removing the excess damping at its source, in the conveyors'
-  phase, waits for the conveyor's next revision.
-- A 400 mVpp all-pass tone at the trimmed f0 at ss_cold leaves the output NMOS of the
-  inverter at least 25.0 uA, at the negative peak of VIN, and gives -46.9 dB THD at VOUT
+  bench, extracted core). With the class-AB conveyor it is 0.32, 0.70 and 0.47 dB (make
+  check), since that conveyor keeps the phase balance of revision A. Removing the excess
+  damping at its source, in the conveyors' phase, is not designed.
+- With the revision A conveyor, a 400 mVpp all-pass tone at the trimmed f0 at ss_cold left
+  the output NMOS of the inverter at least 25.0 uA, at the negative peak of VIN, and gave
+  -46.9 dB THD at VOUT
   (apinv_sink_min_ua, fullscale bench, `signoff sim crossings/crossings.toml fullscale
   --corner ss_cold`, extracted core). At f0, VF follows VINV, so R1 carries little of the
   peak, and the feedback resistor loads the stage most.
-- The crossings run plays the same all-pass tone: THD at VOUT is -47.0 dB at x_ss_cold and
-  -44.0 dB at x_ss_bcs (results/crossings.md, schematic), where the conveyors' cascodes
-  also run out of headroom (sat_margin_mv -66.6 mV). No row judges all-pass THD at f0; the
+- The crossings run plays the same all-pass tone. With the revision A conveyor, THD at VOUT
+  was -47.0 dB at x_ss_cold and -44.0 dB at x_ss_bcs (schematic), where the conveyors'
+  cascodes also ran out of headroom (sat_margin_mv -66.6 mV). The class-AB conveyor's
+  figures are in the section on it. No row judges all-pass THD at f0; the
   own row thd_f0 covers low-pass and high-pass.
