@@ -276,7 +276,8 @@ Each step below was run on the schematic of that step unless it says extracted.
   The quiescent current went back up to 1.5 IB for the same reason.
 - The follower overshot by 14 % at tt with 100 fF of Miller capacitance and the balance
   capacitor, and by 10.0 % at ff_hot on the extracted cell with 120 fF (step bench). XCC is
-  now 140 fF, and XCX 20 fF: 2.8, 0.8 and 5.6 % at tt, ss_cold and ff_hot, extracted.
+  now 140 fF, and XCX 20 fF: 2.0, 0.4 and 4.8 % at tt, ss_cold and ff_hot (step bench, make
+  check, extracted).
 - THD at the trimmed f0 read -41.7 dB at ss_cold in LP with 8 uA in the floating pair and
   -49.2 dB with 2 uA (fullscale bench). The larger pair current couples pg more tightly to
   node a. The input pairs then set the limit: a full-scale tone swings X by 0.45 V, beyond
