@@ -10,12 +10,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.margins import (  # noqa: E402
-    SINK, conveyor_margin, load_devices, sample_terminals, saturation_margins, terminal_nets, watched_devices,
+    SINK, load_devices, play_tone, print_conveyor_margin, saturation_margins, terminal_nets, watched_devices,
     worst_by_group,
 )
 from measure.waveform import thd_db  # noqa: E402
 from trim.macro import signoff_macro, trim_then_hold  # noqa: E402
 
+NODES = ("v(vout)", "v(xdut.xcore.agnd)")
 
 
 def main():
@@ -33,16 +34,12 @@ def main():
     traces = {}
     for mode in ("lp", "hp", "ap"):
         print(f"tone {mode} at {f0 / 1e3:.1f} kHz")
-        nodes = ["v(vout)", "v(xdut.xcore.agnd)"] + [f"v({net})" for net in nets]
-        t, values = macro.tone(mode, fcode, qcode, f0, 14, 2e-9, nodes)
-        thd, peak = thd_db(t, values[0], f0, 8)
-        settled = t >= t[-1] - 8 / f0
-        agnd = values[1][settled]
+        t, (vout, agnd), traces[mode] = play_tone(macro, mode, fcode, qcode, f0, NODES, devices, nets)
+        thd, peak = thd_db(t, vout, f0, 8)
+        agnd = agnd[t >= t[-1] - 8 / f0]
         print(f"output {2e3 * peak:.1f} mVpp")
         print(f"thd_f0_db = {thd:.2f}")
         print(f"agnd_dev_mv = {1e3 * np.max(np.abs(agnd - np.mean(agnd))):.3f}")
-
-        traces[mode] = sample_terminals(t, values[2:], nets, devices, f0)
 
     # Evaluate every device alone at its sampled terminal voltages
     load_devices(macro.sim, run_dir, os.environ["SIGNOFF_HEADER"], devices)
@@ -55,9 +52,7 @@ def main():
         for group, (margin, name) in worst.items():
             print(f"margin {group}: {1e3 * margin:.0f} mV at {name}")
         print(f"sat_margin_mv = {1e3 * min(m for m, _ in worst.values()):.1f}")
-        margin, name = conveyor_margin(worst)
-        print(f"conveyor margin {mode}: {1e3 * margin:.0f} mV at {name}")
-        print(f"dvcc_margin_mv = {1e3 * margin:.1f}")
+        print_conveyor_margin(mode, worst)
 
         # The all-pass inverter's sink must keep conducting at the negative peak
         if mode == "ap":

@@ -51,5 +51,6 @@ def main():
     # Evaluate each device alone at its sampled terminal voltages
     report_conveyor_margins(macro.sim, Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], devices, traces)
 
+
 if __name__ == "__main__":
     main()

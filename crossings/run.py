@@ -32,6 +32,11 @@ SAMPLED = {("fullscale", "ss_cold"): 10}
 JOBS += list(SAMPLED)
 
 
+def failed(lines):
+    """Whether a job's printed lines show a crash, a missed row or a missing log."""
+    return any("exited with" in line or "missed" in line or "no command log" in line for line in lines)
+
+
 def run(job):
     bench, corner = job
     samples = SAMPLED.get(job, 0)
@@ -79,22 +84,22 @@ def main():
         "|---|---|",
     ]
     text += [f"| {name} | {conditions} |" for name, conditions in CORNERS.items()]
-    failed = 0
+    failures = 0
     for corner in CORNERS:
         text += ["", f"## {corner}", ""]
         for bench, at in JOBS:
             if at != corner:
                 continue
             lines = results[(bench, at)]
-            failed += any("exited with" in line or "missed" in line or "no command log" in line for line in lines)
+            failures += failed(lines)
             text += [f"### {bench}", "", "```", *lines, "```", ""]
     for (bench, corner), samples in SAMPLED.items():
         lines = results[(bench, corner)]
-        failed += any("exited with" in line or "missed" in line or "no command log" in line for line in lines)
+        failures += failed(lines)
         text += ["", f"## {corner}, {samples} mismatch samples", "", f"### {bench}", "", "```", *lines, "```", ""]
     REPORT.parent.mkdir(exist_ok=True)
     REPORT.write_text("\n".join(text).rstrip() + "\n")
-    print(f"crossings: wrote {REPORT.relative_to(ROOT)}, {failed} runs with a failure or a missed row")
+    print(f"crossings: wrote {REPORT.relative_to(ROOT)}, {failures} runs with a failure or a missed row")
 
 
 if __name__ == "__main__":

@@ -155,11 +155,16 @@ def play_tone(macro, mode, fcode, qcode, tone_hz, nodes, devices, nets, cycles=1
     return t, values[:len(nodes)], sample_terminals(t, values[len(nodes):], nets, devices, tone_hz)
 
 
+def print_conveyor_margin(mode, worst):
+    """Print the conveyors' least margin of one tone with its device, and as a figure."""
+    margin, name = conveyor_margin(worst)
+    print(f"conveyor margin {mode}: {1e3 * margin:.0f} mV at {name}")
+    print(f"dvcc_margin_mv = {1e3 * margin:.1f}")
+
+
 def report_conveyor_margins(sim, run_dir, header, devices, traces):
     """Load the watched devices alone and print the conveyors' least margin during each tone."""
     load_devices(sim, run_dir, header, devices)
     for mode, bias in traces.items():
         margins, _ = saturation_margins(sim, devices, bias)
-        margin, name = conveyor_margin(worst_by_group(devices, margins))
-        print(f"conveyor margin {mode}: {1e3 * margin:.0f} mV at {name}")
-        print(f"dvcc_margin_mv = {1e3 * margin:.1f}")
+        print_conveyor_margin(mode, worst_by_group(devices, margins))
