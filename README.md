@@ -95,7 +95,8 @@ carries the driver's gate to the gate of the PMOS sources, so the X stage and it
 stand at 1.5 IB and carry the signal current on top of less than that, where the class-A
 stage of revision A added 5 IB. Every MOS of the X stage, the Z copy, the class-AB control
 and the mirror keeps at least 50 mV of VDS - VDSAT with a full-scale tone at the trimmed
-f0, and the output noise fell from 194.8 to 171.5 uVrms (doc/design-notes.md). One aim of
+f0 (thd and trim benches, make check), and the output noise fell from 194.8 to 171.5 uVrms
+(noise bench, make check; the split by device is in doc/design-notes.md). One aim of
 revision B is not met and stands in signoff/pending with its measured figure: 0.4 dB of
 all-pass flatness at every code (0.70 dB at the trimmed codes at ss_cold).
 
