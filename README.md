@@ -219,8 +219,8 @@ make check
 the unit tests and layout/rules.py, and then runs `signoff run`, whole, on every
 configuration in signoff/ (gunbiq, dvcc, cfilt and rbank_f0). CI (.ci/run) installs what it uses, runs `make check`
 and `make blocks`, and prints signoff/pending. On a fresh clone with an empty HOME it took
-1538 s on this 8-core machine, of which the macro's rows took 1396 s and its planted faults
-66 s, and gave the same row figures as the table above. Run the long targets (trim-sweep, trim-yield,
+1429 s on this 8-core machine, of which the macro's rows took 1317 s and its planted faults
+47 s, and gave the same row figures as the table above. Run the long targets (trim-sweep, trim-yield,
 datasheet, crossings) on their own, not beside `make check`.
 
 Other targets:
