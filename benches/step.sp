@@ -1,15 +1,36 @@
 Gunbiq follower steps: each DVCC+ X and the AGND buffer
 .include cells/apinv.spice
-.include cells/rbank_f0.spice
 .include cells/rbank_q.spice
-.param step_y=0 step_vcm=0
 
-* Rail, host reference with its step, trim code 15 held on the banks
+* fcode and qcode are the trimmed codes of the corner, set by benches/step_bench.py
+.param step_y=0.02 step_vcm=0.02
+
+* Rail, host reference with its step at 1.5 us
 vsup vdda 0 {vdd}
-vvcm vcm_src 0 pulse({vcm} {vcm+step_vcm} 1u 1n 1n 10u)
+vvcm vcm_src 0 pulse({vcm} {vcm+step_vcm} 1.5u 1n 1n 10u)
 rvcm vcm_src vcm 50
-vhi hi 0 {vdd}
-vlo lo 0 0
+
+* Trim code pins, one bit each
+vf0 f0 0 {vdd*(fcode-2*floor(fcode/2))}
+vf1 f1 0 {vdd*(floor(fcode/2)-2*floor(fcode/4))}
+vf2 f2 0 {vdd*(floor(fcode/4)-2*floor(fcode/8))}
+vf3 f3 0 {vdd*(floor(fcode/8)-2*floor(fcode/16))}
+vf4 f4 0 {vdd*floor(fcode/16)}
+vfb0 fb0 0 {vdd*(1-fcode+2*floor(fcode/2))}
+vfb1 fb1 0 {vdd*(1-floor(fcode/2)+2*floor(fcode/4))}
+vfb2 fb2 0 {vdd*(1-floor(fcode/4)+2*floor(fcode/8))}
+vfb3 fb3 0 {vdd*(1-floor(fcode/8)+2*floor(fcode/16))}
+vfb4 fb4 0 {vdd*(1-floor(fcode/16))}
+vq0 q0 0 {vdd*(qcode-2*floor(qcode/2))}
+vq1 q1 0 {vdd*(floor(qcode/2)-2*floor(qcode/4))}
+vq2 q2 0 {vdd*(floor(qcode/4)-2*floor(qcode/8))}
+vq3 q3 0 {vdd*(floor(qcode/8)-2*floor(qcode/16))}
+vq4 q4 0 {vdd*floor(qcode/16)}
+vqb0 qb0 0 {vdd*(1-qcode+2*floor(qcode/2))}
+vqb1 qb1 0 {vdd*(1-floor(qcode/2)+2*floor(qcode/4))}
+vqb2 qb2 0 {vdd*(1-floor(qcode/4)+2*floor(qcode/8))}
+vqb3 qb3 0 {vdd*(1-floor(qcode/8)+2*floor(qcode/16))}
+vqb4 qb4 0 {vdd*(1-floor(qcode/16))}
 
 * Reference and every block it feeds, each on its real load
 xbias ib_d1 ib_d2 ib_ob ib_ap ib_ag vdda 0 bias
@@ -18,37 +39,37 @@ xobuf agnd out_ob out_ob ib_ob vdda 0 opamp
 cob out_ob 0 5p
 xapinv agnd agnd out_ap ib_ap vdda 0 apinv
 
-* Y1 step through 50 ohm with 1 ns edges
-vy y_src 0 pulse({vcm} {vcm+step_y} 1u 1n 1n 10u)
-ry y_src y 50
+* Each conveyor's Y1, then its Y2, stepped alone through 50 ohm with 1 ns edges, 0.3 us apart
+* In the macro the signal enters each conveyor at Y2 (VS3 in low-pass, N2 always), and
+* that path runs through the mirror, so the Y2 step is the one that shows the X loop.
+vy1a y1a_src 0 pulse({vcm} {vcm+step_y} 0.3u 1n 1n 10u)
+ry1a y1a_src y1a 50
+vy2a y2a_src 0 pulse({vcm} {vcm+step_y} 0.6u 1n 1n 10u)
+ry2a y2a_src y2a 50
+vy1b y1b_src 0 pulse({vcm} {vcm+step_y} 0.9u 1n 1n 10u)
+ry1b y1b_src y1b 50
+vy2b y2b_src 0 pulse({vcm} {vcm+step_y} 1.2u 1n 1n 10u)
+ry2b y2b_src y2b 50
 
-* DVCC1 as placed: X on R2, Z on C2
-xd1 y agnd x1 agnd z1 ib_d1 vdda 0 dvcc
-xr2 x1 agnd hi hi hi hi lo lo lo lo lo hi vdda 0 rbank_f0
+* DVCC1 as placed: X on R2 and its wire, Z on C2
+xd1 y1a y2a x1 agnd z1 ib_d1 vdda 0 dvcc
+xr2 x1 agnd f0 f1 f2 f3 f4 fb0 fb1 fb2 fb3 fb4 vdda 0 rbank_f0
+cw_x1 x1 0 30f
 xc2 z1 agnd cfilt
 rz1 z1 agnd 100k
 
-* DVCC2 as placed: X on R3, Z on C1 and R1
-xd2 y agnd x2 agnd z2 ib_d2 vdda 0 dvcc
-xr3 x2 agnd hi hi hi hi lo lo lo lo lo hi vdda 0 rbank_f0
+* DVCC2 as placed: X on R3 and its wire, Z on C1 and R1
+xd2 y1b y2b x2 agnd z2 ib_d2 vdda 0 dvcc
+xr3 x2 agnd f0 f1 f2 f3 f4 fb0 fb1 fb2 fb3 fb4 vdda 0 rbank_f0
+cw_x2 x2 0 30f
 xc1 z2 agnd cfilt
-xr1 z2 agnd hi hi hi hi lo lo lo lo lo hi vdda 0 rbank_q
+xr1 z2 agnd q0 q1 q2 q3 q4 qb0 qb1 qb2 qb3 qb4 vdda 0 rbank_q
 
 .control
+set num_threads=1
 set wr_singlescale
 save v(x1) v(x2) v(agnd)
-
-* step on both conveyors' Y1
-alterparam step_y=0.02
-reset
 tran 0.2n 2u 0 0.2n
-wrdata step_dvcc.txt v(x1) v(x2)
-
-* step on VCM
-alterparam step_y=0
-alterparam step_vcm=0.02
-reset
-tran 0.2n 2u 0 0.2n
-wrdata step_agnd.txt v(agnd)
+wrdata step.txt v(x1) v(x2) v(agnd)
 .endc
 .end

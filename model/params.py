@@ -23,8 +23,8 @@ class ModelError(RuntimeError):
     """A bench gave no figure that the model needs, or a figure that the model can't take."""
 
 
-def bench_deck(bench, run_dir, header, netlist, name):
-    """A runnable copy of a bench deck with the run's models and cells, and absolute includes."""
+def bench_deck(bench, run_dir, header, netlist, name, params=None):
+    """A runnable copy of a bench deck with the run's models and cells, absolute includes and any extra parameters."""
     lines = Path(bench).read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -32,15 +32,16 @@ def bench_deck(bench, run_dir, header, netlist, name):
         if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
             line = f".include {ROOT / words[1]}"
         body.append(line)
+    extra = [f".param {key}={value}" for key, value in (params or {}).items()]
     deck = Path(run_dir) / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n")
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, *body]) + "\n")
     return deck
 
 
-def run_bench(bench, run_dir, header, netlist, name):
+def run_bench(bench, run_dir, header, netlist, name, params=None):
     """Run a bench deck in its own ngspice and return every printed figure, in order."""
     run_dir = Path(run_dir)
-    deck = bench_deck(bench, run_dir, header, netlist, name)
+    deck = bench_deck(bench, run_dir, header, netlist, name, params)
     # Start from the kit's init, on one thread like every run here
     init = (KIT_NGSPICE / ".spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")

@@ -54,6 +54,17 @@ def test_overshoot_of_second_order_step(zeta, height):
     assert overshoot_pct(t, y, 0.5e-6) == pytest.approx(expected, rel=1e-2)
 
 
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_overshoot_of_successive_steps_in_their_windows(first, second):
+    print(f"a rising step with damping {first}, then a falling one with damping {second}, 0.3 us apart")
+    t = np.linspace(0, 1.0e-6, 20001)
+    wn = 2 * np.pi * 40e6
+    y = second_order_step(first, wn, t, 0.3e-6, 0.02, start=1.0) + second_order_step(second, wn, t, 0.6e-6, -0.02)
+    for zeta, start, end in ((first, 0.3e-6, 0.6e-6), (second, 0.6e-6, 0.9e-6)):
+        expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta * zeta))
+        assert overshoot_pct(t, y, start, end) == pytest.approx(expected, rel=1e-2)
+
+
 def test_overshoot_is_zero_for_a_first_order_step():
     print("a first-order step has no overshoot")
     t = np.linspace(0, 2e-6, 2001)
