@@ -174,8 +174,7 @@ set extblock {}
 # below the vcnx line, and for at most seven of them left of the mirror.
 set rv1_length 210
 set rv1_pieces 7
-set cc_side 9.66
-set cx_side 3.65
+set cc_side 12.11
 
 # set the X and Z column centres and the bias devices between them
 set xc 110
@@ -512,23 +511,17 @@ drop 87 41.325 26.0
 
 # place the Miller capacitor and zero resistor
 set xcc 98
-res XRC 76 20 0.5 38.65
-stack 76 39.605 2 3
-drop 76 39.605 28.975
+res XRC 76 24.725 0.5 48.1
+stack 76 49.055 2 3
+drop 76 49.055 28.975
 stack 76 0.395 2 4
 hw metal4 76 $xcc 0.395
 cut 4 $xcc 0.395
 vw metal5 $xcc 0.395 8 1.0
 dev cap_cmim XCC $xcc 8 w $cc_side l $cc_side
 
-# place the X balance capacitor right of the X line, its bottom plate on the VSSA tap row
-set xcx 116
-dev cap_cmim XCX $xcx 8 w $cx_side l $cx_side
-vw metal5 $xcx 8 15 1.0
-stack $xcx 15 1 5
-
-# join both top plates to X
-rect metal6 [expr {$xcc - 2}] 7 [expr {$xcx + 2}] 9
+# join the top plate to X
+rect metal6 [expr {$xcc - 2}] 7 [expr {$xtap + 2}] 9
 rect metal5 [expr {$xtap - 0.57}] 7.4 [expr {$xtap + 1.03}] 8.6
 rect via5 [expr {$xtap - 0.17}] 7.69 [expr {$xtap + 0.45}] 8.31
 cut 4 $xtap 8

@@ -40,9 +40,8 @@ XML2 na b VSSA VSSA sg13_hv_nmos w=52u l=3u ng=4 m=1 ; mirror output, equal to X
 XML2C a vcm na VSSA sg13_hv_nmos w=26u l=0.45u ng=2 m=1 ; cascode of the high-gain node a
 
 ** compensation
-XCC X cm cap_cmim w=9.66u l=9.66u m=1 ; 140 fF Miller cap, splits the node-a and X poles; 120 fF gave 10 % follower overshoot at ff_hot, extracted
-XRC cm a VSSA rppd w=0.5u l=38.65u m=1 b=0 ; 20 kohm zero resistor, moves the zero past the X pole
-XCX X VSSA cap_cmim w=3.65u l=3.65u m=1 ; 20 fF balance cap: its current leaves X but not Z, so gamma leads by the lag that the class-AB stage adds to alpha
+XCC X cm cap_cmim w=12.11u l=12.11u m=1 ; 220 fF Miller cap, sized with X on the bank at code 31 and its wire; its current leaves X but not Z, so gamma leads by about the lag of alpha
+XRC cm a VSSA rppd w=0.5u l=48.1u m=1 b=0 ; 25 kohm puts the zero on the X pole that R2 and the X load set, under the loop's crossover
 
 ** X stage
 XMPX px pg spx VDDA sg13_hv_pmos w=25u l=1u ng=25 m=1 ; class-AB source, 15 uA quiescent, gate driven with a through the floating pair
