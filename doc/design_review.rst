@@ -62,8 +62,8 @@ First review
        agnd_dev_mv.
      - agnd bench (make blocks): output impedance at most 24.6 ohm to 2 MHz. Its
        quiescent current is 142 uA at tt but 209 uA at ff_hot, over the 150 uA
-       budget. thd bench (make check): thd_f0_db -55.0 dB at worst (ss_cold, LP),
-       AGND moves by at most 1.12 mV. The crossings run plays the same tones at
+       budget. thd bench (make check): thd_f0_db -55.4 dB at worst (ss_cold, HP),
+       AGND moves by at most 1.13 mV. The crossings run plays the same tones at
        x_ss_cold and x_ss_bcs (results/crossings.md).
    * - DR5
      - serious
@@ -197,7 +197,7 @@ other blocks from their schematics (make check).
        own f0. It found -36.1 dB in LP at ss_cold, mended in the DVCC+ X stage (see
        the design notes). The project's own row thd_f0 keeps the case.
      - thd bench, row thd_f0 (at most -50 dB since revision B), make check, extracted:
-       -55.0 dB at worst (ss_cold, LP), with AGND moving by at most 1.12 mV.
+       -55.4 dB at worst (ss_cold, HP), with AGND moving by at most 1.13 mV.
    * - FR3
      - minor
      - The thd post-processor printed the peak amplitude under the label mVpp, a
@@ -341,14 +341,14 @@ extraction and the other blocks from their schematics, unless a line says otherw
      - The output noise reads 194.4 uVrms at ff_hot in HP against the 200 uVrms row.
      - The class-AB X stage of RB1 runs its drivers and their degeneration at 1.5 IB
        instead of 5 IB, and the mirror is longer.
-     - Row noise (noise bench, make check): 171.5 uVrms at ff_hot in HP, against 194.8
+     - Row noise (noise bench, make check): 171.3 uVrms at ff_hot in HP, against 194.8
        before. The noisesplit bench splits both by device (design notes).
    * - RB3
      - moderate
      - Rail rejection at 10 MHz reads 21.7 dB at ss_cold (stretch row 30 dB), and the AGND
        buffer's rail reaches VOUT at -22.4 dB.
      - The AGND buffer of DR16.
-     - Row psrr_10m (make check): 36.1 dB at worst, ss_cold.
+     - Row psrr_10m (make check): 36.7 dB at worst, ss_cold.
    * - RB4
      - moderate
      - The all-pass dips to 0.90 at f0 (1.04 dB at ff_hot, stretch row 0.5 dB), because
@@ -356,8 +356,8 @@ extraction and the other blocks from their schematics, unless a line says otherw
      - The inverter's gain is 1.10 (11 rppd units over 10), from k = 1 + epsilon +
        epsilon_c measured over the corners and codes (design notes). One gain can't follow
        the damping over every code.
-     - Row ap_flat (make check): 0.28 to 0.31 dB. ap_flat_trimmed_db (trim bench, make
-       check): 0.32, 0.70 and 0.47 dB at tt, ss_cold and ff_hot. Open as ap-flat-codes in
+     - Row ap_flat (make check): 0.29 to 0.32 dB. ap_flat_trimmed_db (trim bench, make
+       check): 0.34, 0.82 and 0.52 dB at tt, ss_cold and ff_hot. Open as ap-flat-codes in
        signoff/pending.
    * - RB5
      - moderate
@@ -385,8 +385,9 @@ Review of the class-AB X stage
 
 RB1 and RB2 could not be closed with a class-A X stage, so the conveyor's X stage and Z copy
 were made class AB. CA1 to CA6 are the hazards of that change, each found in a run of the
-schematic while the stage was built and each covered by the run in the last column, with
-dvcc, cfilt and rbank_f0 simulated from their extraction unless a line says schematic.
+schematic while the stage was built, and CA7 was found later on the extracted core. Each is
+covered by the run in the last column, with dvcc, cfilt and rbank_f0 simulated from their
+extraction unless a line says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -401,8 +402,8 @@ dvcc, cfilt and rbank_f0 simulated from their extraction unless a line says sche
      - serious
      - At a lower quiescent current the X loop lags more, so gamma's lead no longer
        balances the lag of alpha and beta. The Q code went to 1 of 31 at ss_cold.
-     - A balance capacitor XCX from X to VSSA, whose current leaves X but is not copied
-       into Z, adds lead to gamma alone. The quiescent current is 1.5 IB.
+     - The Miller capacitor's current leaves X but is not copied into Z, so it adds lead
+       to gamma alone (CA7). The quiescent current is 1.5 IB.
      - dvcc bench, equivalent poles of alpha and gamma at 1 MHz; trim bench and trim
        sweep, Q codes at every corner (results/trim-sweep.md).
    * - CA2
@@ -410,7 +411,7 @@ dvcc, cfilt and rbank_f0 simulated from their extraction unless a line says sche
      - The PMOS gate follows node a through the floating pair, and the balance capacitor
        loads X, so the X loop loses phase margin: 14 % follower overshoot at tt with
        100 fF of Miller capacitance.
-     - XCC is 140 fF.
+     - XCC and XRC as in CA7.
      - Row follower_overshoot (step bench, make check).
    * - CA3
      - serious
@@ -439,3 +440,9 @@ dvcc, cfilt and rbank_f0 simulated from their extraction unless a line says sche
        signal.
      - XMFK is a 2 uA copy of the long diode XMB2, 0.6 by 4 um.
      - Row noise (make check) and the psrr bench's vout_offset_mv.
+   * - CA7
+     - serious
+     - On its bank at the trimmed code, with its wire, X overshot a Y2 step by 18 % at
+       ff_hot.
+     - XCC 220 fF, XRC 25 kohm, no XCX.
+     - Row follower_overshoot (step bench, make check): 0 % at every corner.

@@ -62,29 +62,29 @@ project's own rows.
 
 | row | limit | worst figure | worst at | view | run |
 |---|---|---|---|---|---|
-| f0_trimmed | 980 to 1020 kHz | 991.4 kHz | tt, read at 3.0 V | extracted core | trim bench, make check |
-| f0_trimmed_mc | 980 to 1020 kHz | 1008.3 kHz | tt, sample 1, read at 3.6 V | extracted core | trim bench, make check |
+| f0_trimmed | 980 to 1020 kHz | 991.7 kHz | tt, read at 3.0 V | extracted core | trim bench, make check |
+| f0_trimmed_mc | 980 to 1020 kHz | 1009.9 kHz | tt, sample 9, read at 3.6 V | extracted core | trim bench, make check |
 | f0_drift | -6 to +6 % | -1.10 % | ss_cold, 85 C | extracted core | drift bench, make check |
-| q_trimmed | 1.8 to 2.2 | 1.982 | ss_cold, read at 3.0 V | extracted core | trim bench, make check |
-| q_trimmed_mc | 1.8 to 2.2 | 1.983 | tt, sample 6 | extracted core | trim bench, make check |
+| q_trimmed | 1.8 to 2.2 | 1.992 | tt, read at 3.0 V | extracted core | trim bench, make check |
+| q_trimmed_mc | 1.8 to 2.2 | 1.984 | tt, sample 7, read at 3.6 V | extracted core | trim bench, make check |
 | psrr_100k | at least 40 dB | 70.6 dB | ss_cold | extracted core | psrr bench, make check |
-| psrr_100k_mc | at least 40 dB | 64.1 dB | tt, sample 3 | extracted core | psrr bench, make check |
+| psrr_100k_mc | at least 40 dB | 63.2 dB | tt, sample 5 | extracted core | psrr bench, make check |
 | thd | at most -50 dB | -81.4 dB | ff_hot | extracted core | thd bench, make check |
-| noise | at most 200 uVrms | 171.5 uVrms | ff_hot, HP | extracted core | noise bench, make check |
+| noise | at most 200 uVrms | 171.3 uVrms | ff_hot, HP | extracted core | noise bench, make check |
 | supply_current | at most 1.2 mA | 0.743 mA | tt | extracted core | idd bench, make check |
-| function_tt | at most 1.0 dB | 0.480 dB | tt | extracted core | function bench, make check |
-| function | at most 1.0 dB | 0.489 dB | ss_cold | extracted core | function bench, make check |
+| function_tt | at most 1.0 dB | 0.527 dB | tt | extracted core | function bench, make check |
+| function | at most 1.0 dB | 0.577 dB | ff_hot | extracted core | function bench, make check |
 | loop_pm | at least 60 deg | 66.8 deg | ff_hot, obuf | schematic | loop bench, make check |
-| follower_overshoot | at most 10 % | 4.84 % | ff_hot, DVCC+ X | extracted core | step bench, make check |
+| follower_overshoot | at most 10 % | 0.75 % | ss_cold, AGND buffer (0 % on every DVCC+ X step) | extracted core | step bench, make check |
 | startup_current | at least 1 uA | 7.53 uA | ss_cold | schematic | startup bench, make check |
 | startup_time | at most 20 us | 0.1 us | ss_cold | schematic | startup bench, make check |
-| thd_f0 (own row) | at most -50 dB | -55.0 dB | ss_cold, LP | extracted core | thd bench, make check |
+| thd_f0 (own row) | at most -50 dB | -55.4 dB | ss_cold, HP | extracted core | thd bench, make check |
 | sat_margin (own row) | at least 50 mV | 52 mV | ff_hot, LP, XMFK of DVCC2 | extracted core | thd bench, make check |
-| sat_margin_mc (own row) | at least 50 mV | 64 mV | tt, sample 2, LP, XMNX of DVCC2 | extracted core | trim bench, make check |
+| sat_margin_mc (own row) | at least 50 mV | 64 mV | tt, sample 6, LP, XMNX of DVCC1 | extracted core | trim bench, make check |
 | supply_current_corners (own row) | at most 1.2 mA | 1.010 mA | ff_hot | extracted core | idd bench, make check |
-| model_f0 | at most 3 % | 0.155 % | ff_hot, F code 0 | model against extracted core | model bench, make check |
-| psrr_10m (stretch) | at least 30 dB | 36.8 dB | ss_cold | extracted core | psrr bench, make check |
-| ap_flat (stretch) | at most 0.5 dB | 0.312 dB | ss_cold | extracted core | function bench, make check |
+| model_f0 | at most 3 % | 0.211 % | ff_hot, F code 0 | model against extracted core | model bench, make check |
+| psrr_10m (stretch) | at least 30 dB | 36.7 dB | ss_cold | extracted core | psrr bench, make check |
+| ap_flat (stretch) | at most 0.5 dB | 0.324 dB | ss_cold | extracted core | function bench, make check |
 
 Revision B brought in both stretch rows, cut the supply current at every corner and made
 the conveyors' X stage class AB. The AGND buffer returns its source-side Miller current
@@ -95,13 +95,18 @@ carries the driver's gate to the gate of the PMOS sources, so the X stage and it
 stand at 1.5 IB and carry the signal current on top of less than that, where the class-A
 stage of revision A added 5 IB. Every MOS of the X stage, the Z copy, the class-AB control
 and the mirror keeps at least 50 mV of VDS - VDSAT with a full-scale tone at the trimmed
-f0 (thd and trim benches, make check), and the output noise fell from 194.8 to 171.5 uVrms
+f0 (thd and trim benches, make check), and the output noise fell from 194.8 to 171.3 uVrms
 (noise bench, make check; the split by device is in doc/design-notes.md). One aim of
 revision B is not met and stands in signoff/pending with its measured figure: 0.4 dB of
-all-pass flatness at every code (0.70 dB at the trimmed codes at ss_cold).
+all-pass flatness at every code (0.82 dB at the trimmed codes at ss_cold).
+
+Each DVCC+ X follower is compensated on the load that it drives in the macro, the R2/R3
+bank at the code that the trim finds, with its wire, by a 220 fF Miller capacitor and a
+25 kohm zero resistor. The step bench steps each conveyor's Y1 and Y2 on that load and
+reads no overshoot at any corner (make check, extracted core).
 
 The psrr bench also prints the output offset from VCM: 1.15 to 2.45 mV over the corners
-and -5.6 to +17.5 mV over the 10 mismatch samples at tt (make check, extracted core).
+and -6.8 to +17.4 mV over the 10 mismatch samples at tt (make check, extracted core).
 
 The production trim at 3.3 V and 27 C found these codes (trim bench, make check, extracted
 core). The codes are held while f0 and Q are read at 3.0, 3.3 and 3.6 V. At ff_hot the Q
@@ -109,9 +114,9 @@ code is one short of the end of the R1 bank, and at ss_cold two codes from the o
 
 | corner | untrimmed f0 | F code | Q code | f0 move over all Q codes | bandwidth move over all F codes | all-pass flatness |
 |---|---|---|---|---|---|---|
-| tt | 977.9 kHz | 14 (13 to 14 over mismatch) | 14 (13 to 14) | 0.05 % | 5.1 % | 0.32 dB (0.29 to 0.37) |
-| ss_cold | 819.2 kHz | 4 | 2 | 0.04 % | 4.2 % | 0.70 dB |
-| ff_hot | 1187.5 kHz | 27 | 30 | 0.07 % | 6.4 % | 0.47 dB |
+| tt | 978.2 kHz | 14 (13 to 14 over mismatch) | 14 (13 to 14) | 0.05 % | 7.2 % | 0.34 dB (0.30 to 0.38) |
+| ss_cold | 819.4 kHz | 4 | 2 | 0.04 % | 6.1 % | 0.82 dB |
+| ff_hot | 1187.9 kHz | 27 | 30 | 0.07 % | 8.8 % | 0.52 dB |
 
 The drawn blocks, each judged alone in its own configuration (`make check`):
 
@@ -137,11 +142,11 @@ bank, schematic bias, AGND buffer and control). The dvcc bench takes IB from the
 |---|---|---|---|---|
 | dvcc | supply current | 180 uA at tt | 137.4 uA at tt, 185.6 uA at ff_hot | |
 | dvcc | alpha, beta, gamma | within 3 % of 1 | 0.9959 (beta) | ff_hot |
-| dvcc | alpha and beta -3 dB frequency | 150 MHz at ss_cold | 59.2 MHz (alpha), missed | ss_cold |
-| dvcc | gamma, 3 dB deviation | 150 MHz at ss_cold | 29.6 MHz, a rise with a phase lead | ss_cold |
+| dvcc | alpha and beta -3 dB frequency | 150 MHz at ss_cold | 35.5 MHz (alpha), missed | ss_cold |
+| dvcc | gamma, 3 dB deviation | 150 MHz at ss_cold | 21.0 MHz, a rise with a phase lead | ss_cold |
 | dvcc | rX | 100 ohm | 65.6 ohm | ff_hot |
 | dvcc | rZ | 1 Mohm | 11.6 Mohm | ff_hot |
-| dvcc | rail rejection to X at 100 kHz | 56 dB | 74.3 dB | ff_hot |
+| dvcc | rail rejection to X at 100 kHz | 56 dB | 74.4 dB | ff_hot |
 | dvcc | input noise at 100 kHz | 40 nV/rtHz | 70.9 nV/rtHz, missed | ff_hot |
 | rbank | code step, R2/R3 bank | 0.8 to 2.4 % | 1.30 to 2.18 % | |
 | rbank | switch share of the segment | 0.1 | 0.051 | ff_hot |
@@ -156,19 +161,20 @@ bank, schematic bias, AGND buffer and control). The dvcc bench takes IB from the
 
 The conveyor's input noise budget is missed, but the output noise row is met, because
 the noise that counts is the Z current noise of the X stage (see doc/design-notes.md).
-The alpha bandwidth of the extracted class-AB DVCC+ is 59.2 MHz at ss_cold, well under its
-150 MHz budget, because its Miller capacitor is 140 fF for the follower overshoot. The
-budget was set to keep the sum of f0/fp in the filter loop under 0.03. What the filter
-sees is the phase at 1 MHz: an equivalent pole of 37.3 MHz for alpha against a lead of
-36.2 MHz for gamma at ss_cold (45.1 against 40.1 MHz at tt), which cancel as in revision A,
-so the function and Q rows hold and the Q codes stay within one code of where they were.
+The alpha bandwidth of the extracted class-AB DVCC+ is 35.5 MHz at ss_cold, well under its
+150 MHz budget, because its Miller capacitor is 220 fF, sized for the follower on its
+trimmed bank. The budget was set to keep the sum of f0/fp in the filter loop under 0.03.
+What the filter sees is the phase at 1 MHz: an equivalent pole of 26.8 MHz for alpha
+against a lead of 27.2 MHz for gamma at ss_cold (32.6 against 30.4 MHz at tt), which
+cancel, so the function and Q rows hold. Gamma's lead grows with R2, so the bandwidth moves
+by up to 8.8 % over the F codes (the trim table above), which the Q trim takes out.
 
-The full-scale tone at the trimmed f0 gives -55.0 dB at worst (ss_cold, LP), with AGND
-moving by at most 1.12 mV (thd bench, make check). `make crossings` runs each block's
+The full-scale tone at the trimmed f0 gives -55.4 dB at worst (ss_cold, HP), with AGND
+moving by at most 1.13 mV (thd bench, make check). `make crossings` runs each block's
 shortest bench at six crossings of the ranges and writes results/crossings.md. Its
 fullscale bench plays 400 mVpp at the trimmed f0 in LP, HP and AP and prints the least
 VDS - VDSAT of every signal-path device and the least current in the all-pass inverter's
-sink (25.1 uA at x_ss_cold), and it runs again on 10 mismatch samples at ss_cold. On the
+sink (25.3 uA at x_ss_cold), and it runs again on 10 mismatch samples at ss_cold. On the
 extracted core, `signoff sim crossings/crossings.toml fullscale --corner ff_hot` gives 52 mV
 for the conveyors in LP and HP, as the thd bench does. The same
 configuration holds two benches that you run on their own with `signoff sim`: noisesplit
@@ -181,13 +187,13 @@ their phase at 1 MHz, rX, rZ and the Y and Z node capacitances) and the output b
 one-pole follower at its loop's unity-gain frequency, and keeps every other block, bank and
 capacitor as it is in the macro. The model bench takes each parameter from the dvcc and loop
 decks at the corner of its run. Against the extracted core at F codes 0, 15 and 31 its f0
-differs by 0.019 to 0.155 % and its band-pass Q by -1.16 to +0.90 %, and scaling alpha of
+differs by 0.004 to 0.211 % and its band-pass Q by -1.42 to +1.16 %, and scaling alpha of
 DVCC1 by 0.97 moves its f0 by -1.51 % (model bench, make check). On 500 model dice drawn
 from the conveyors' corner and mismatch spread, the production trim brings every die to
-991.2 to 1008.1 kHz and Q 1.98 to 2.02, with at least six codes spare at each end of both
+991.1 to 1008.8 kHz and Q 1.98 to 2.02, with at least six codes spare at each end of both
 banks (`make trim-yield`, results/trim-yield.md). results/trim-sweep.md records the
 production trim of the transistor macro at every corner and on 30 mismatch samples, with
-the conveyors' least saturation margin during full-scale tones on each die (59 to 93 mV,
+the conveyors' least saturation margin during full-scale tones on each die (57 to 94 mV,
 `make trim-sweep`).
 
 ![Five responses at typical](doc/responses_tt.png)

@@ -90,7 +90,7 @@ keeps about 0.047 of its resistance in its switch. With Ru the unit resistance, 
 laws are
 
 - R2 = R3 = Ru (43 + F + 0.047 (31 - F)), 15.9 kohm at F = 15, so each step of F lowers
-  f0 by 1.28 to 2.09 % at every corner (fcode bench, make datasheet, extracted core),
+  f0 by 1.29 to 2.09 % at every corner (fcode bench, make datasheet, extracted core),
 - R1 = Ru (90 + 2 Q + 0.094 (31 - Q)), 32.8 kohm at Q = 15, so the bandwidth falls and
   the band-pass Q rises by about 1.7 % for each step of Q.
 
@@ -107,8 +107,10 @@ Trim each die at 3.3 V and 27 C:
 
 `python3 -m trim` runs this procedure on recorded sweeps or on the transistor macro (see
 the README). It took 11 AC sweeps for the typical die (python3 -m trim macro at tt).
-R1 leaves f0 nearly where it is: over all 32 Q codes f0 moves by 0.04 to 0.08 %, while over all 32 F
-codes the bandwidth moves by 2.2 to 3.0 % (trim bench, make check, extracted core).
+R1 leaves f0 nearly where it is: over all 32 Q codes f0 moves by 0.04 to 0.07 %, while between F
+codes 0 and 31 the bandwidth moves by 6.1 to 8.8 % at the trimmed Q code (trim bench, make check,
+extracted core), because the conveyors' damping grows with R2. The Q trim, which follows the F
+trim, takes that move out.
 
 ![f0 over the F code](datasheet_fcode.png)
 
@@ -125,51 +127,52 @@ the run of the datasheet's benches at the same corners.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
-| f0 before trim | codes 15/15, 3.3 V, 27 C | 819.2 | 977.9 | 1187.5 | kHz | extracted core | trim bench, make check |
-| f0 after trim | 3.0 to 3.6 V, 27 C | 991.4 | 994.0 | 1000.1 | kHz | extracted core | trim bench, make check |
-| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 989.7 | | 1009.7 | kHz | extracted core | trim bench, make trim-sweep |
+| f0 before trim | codes 15/15, 3.3 V, 27 C | 819.4 | 978.2 | 1187.9 | kHz | extracted core | trim bench, make check |
+| f0 after trim | 3.0 to 3.6 V, 27 C | 991.7 | 994.3 | 1000.2 | kHz | extracted core | trim bench, make check |
+| f0 after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 990.4 | | 1009.9 | kHz | extracted core | trim bench, make trim-sweep |
 | F code found | 3.3 V, 27 C | 4 | 14 | 27 | | extracted core | trim bench, make check |
-| band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.978 | 1.982 | 1.985 | | extracted core | model bench, make check |
-| band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.982 | 1.988 | 2.003 | | extracted core | trim bench, make check |
-| band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.983 | | 2.016 | | extracted core | trim bench, make trim-sweep |
+| band-pass Q before trim | codes 15/15, each corner's own rail and temperature | 1.981 | 1.986 | 1.988 | | extracted core | model bench, make check |
+| band-pass Q after trim | 3.0 to 3.6 V, 27 C | 1.992 | 1.993 | 2.002 | | extracted core | trim bench, make check |
+| band-pass Q after trim, mismatch | tt, 30 fixed-seed samples, 3.0 to 3.6 V, 27 C | 1.984 | | 2.015 | | extracted core | trim bench, make trim-sweep |
 | Q code found | 3.3 V, 27 C | 2 | 14 | 30 | | extracted core | trim bench, make check |
 | f0 drift | trimmed at 27 C, read at -40 C and 85 C | -1.10 | | +0.89 | % | extracted core | drift bench, make check |
-| rail rejection at 100 kHz | low-pass, codes 15/15 | 70.6 | 71.1 | 71.1 | dB | extracted core | psrr bench, make check |
-| rail rejection at 100 kHz, mismatch | tt, 10 samples | 64.1 | | 72.5 | dB | extracted core | psrr bench, make check |
-| rail rejection at 10 MHz (stretch, at least 30 dB) | low-pass, codes 15/15 | 36.8 | 37.8 | 39.1 | dB | extracted core | psrr bench, make check |
+| rail rejection at 100 kHz | low-pass, codes 15/15 | 70.6 | 71.0 | 71.0 | dB | extracted core | psrr bench, make check |
+| rail rejection at 100 kHz, mismatch | tt, 10 samples | 63.2 | | 75.3 | dB | extracted core | psrr bench, make check |
+| rail rejection at 10 MHz (stretch, at least 30 dB) | low-pass, codes 15/15 | 36.7 | 37.7 | 39.0 | dB | extracted core | psrr bench, make check |
 | output offset from VCM | low-pass operating point | 1.15 | 1.55 | 2.45 | mV | extracted core | psrr bench, make check |
-| output offset from VCM, mismatch | tt, 10 samples | -5.6 | | +17.5 | mV | extracted core | psrr bench, make check |
+| output offset from VCM, mismatch | tt, 10 samples | -6.8 | | +17.4 | mV | extracted core | psrr bench, make check |
 | THD at 100 kHz | 400 mVpp low-pass tone from 50 ohm, trimmed | -87.7 | | -81.4 | dB | extracted core | thd bench, make check |
-| THD at f0 | 400 mVpp tone at the trimmed f0, low-pass and high-pass | -57.7 | -56.2 | -55.0 | dB | extracted core | thd bench, make check |
-| AGND excursion | the same tones at f0 | | | 1.12 | mV | extracted core | thd bench, make check |
+| THD at f0 | 400 mVpp tone at the trimmed f0, low-pass and high-pass | -57.2 | -56.0 | -55.4 | dB | extracted core | thd bench, make check |
+| AGND excursion | the same tones at f0 | | | 1.13 | mV | extracted core | thd bench, make check |
 | least VDS - VDSAT in the conveyors' X stage, Z copy, class-AB control and mirror | the same tones at f0 | 52 | 78 | | mV | extracted core | thd bench, make check |
 | the same, mismatch | tt, 10 samples, 27 C | 64 | | | mV | extracted core | trim bench, make check |
-| output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 124.2 | 147.6 | 171.5 | uVrms | extracted core | noise bench, make check |
+| output noise, 1 kHz to 1 MHz | trimmed, worst of the five modes | 124.7 | 147.8 | 171.3 | uVrms | extracted core | noise bench, make check |
 | output noise density at 100 kHz | trimmed, tt, over the five modes | 103.7 | | 108.0 | nV/rtHz | extracted core | noise bench, make datasheet |
 | supply current | all-pass (every block on) with every mode and trim pin high, after power-up | 0.544 | 0.743 | 1.010 | mA | extracted core | idd bench, make check |
 | current of each DVCC+ | the same | 101.2 | 137.5 | 185.7 | uA | extracted core | idd bench, make datasheet |
 | current of the output buffer | the same | 159.1 | 210.5 | 280.0 | uA | schematic block in the extracted core | idd bench, make datasheet |
 | current of the all-pass inverter | the same | 58.6 | 77.3 | 102.4 | uA | schematic block in the extracted core | idd bench, make datasheet |
-| current of the AGND buffer | the same | 93.2 | 142.4 | 208.5 | uA | schematic block in the extracted core | idd bench, make datasheet |
+| current of the AGND buffer | the same | 93.1 | 142.4 | 208.5 | uA | schematic block in the extracted core | idd bench, make datasheet |
 | current of the reference | the same | 19.8 | 25.9 | 34.2 | uA | schematic block in the extracted core | idd bench, make datasheet |
 | current of the pin pull-downs | every mode and trim pin high | 10.8 | 11.9 | 13.2 | uA | extracted core | idd bench, make datasheet |
 | input range | THD at f0 as above | | 400 | | mVpp | extracted core | thd bench, make check |
 | output swing | low-pass tone at f0, 400 mVpp in | | 800 | | mVpp | extracted core | thd bench, make check |
-| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.48 | 0.49 | dB | extracted core | function bench, make check |
-| all-pass flatness to 2 MHz (stretch, at most 0.5 dB) | from the 1 kHz gain, codes 15/15 | 0.28 | 0.30 | 0.31 | dB | extracted core | function bench, make check |
-| all-pass flatness to 2 MHz | the same at the trimmed codes | 0.32 | 0.32 | 0.70 | dB | extracted core | trim bench, make check |
+| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.53 | 0.58 | dB | extracted core | function bench, make check |
+| all-pass flatness to 2 MHz (stretch, at most 0.5 dB) | from the 1 kHz gain, codes 15/15 | 0.29 | 0.32 | 0.32 | dB | extracted core | function bench, make check |
+| all-pass flatness to 2 MHz | the same at the trimmed codes | 0.34 | 0.34 | 0.82 | dB | extracted core | trim bench, make check |
 | output buffer phase margin | follower into 5 pF | 66.8 | 70.9 | 74.7 | deg | schematic | loop bench, make check |
 | all-pass inverter phase margin | 0.6 pF of switches on its output | 78.0 | 80.5 | 82.6 | deg | schematic | loop bench, make check |
-| follower overshoot | 20 mV step, each DVCC+ X and AGND | | 2.02 | 4.84 | % | extracted core | step bench, make check |
+| DVCC+ X follower overshoot | 20 mV step on each conveyor's Y1 and on its Y2, X on its bank at the trimmed code with its wire | 0 | 0 | 0 | % | extracted core | step bench, make check |
+| AGND buffer overshoot | 20 mV step on VCM | 0.24 | 0.32 | 0.75 | % | extracted core | step bench, make check |
 | reference current | after 1 us and 1 ms rail ramps | 7.53 | 9.94 | 13.20 | uA | schematic | startup bench, make check |
 | start-up time | from the end of each ramp to within 2 % | | 0 | 0.1 | us | schematic | startup bench, make check |
-| model f0 error | F codes 0, 15 and 31 at Q code 15, each corner | 0.019 | | 0.155 | % | model against extracted core | model bench, make check |
-| model band-pass Q error | codes 15/15 | -1.16 | -0.06 | +0.90 | % | model against extracted core | model bench, make check |
+| model f0 error | F codes 0, 15 and 31 at Q code 15, each corner | 0.004 | | 0.211 | % | model against extracted core | model bench, make check |
+| model band-pass Q error | codes 15/15 | -1.42 | -0.05 | +1.16 | % | model against extracted core | model bench, make check |
 
 The supply current is specified at typical (at most 1.2 mA, 0.743 mA met), and the
 project's own row holds it under 1.2 mA at every corner (1.010 mA at ff_hot, where every
 block draws more). An all-pass tone of 400 mVpp at the trimmed f0 at ss_cold leaves at
-least 25.0 uA in the inverter's output sink and gives -51.5 dB THD (fullscale bench,
+least 25.2 uA in the inverter's output sink and gives -51.7 dB THD (fullscale bench,
 `signoff sim crossings/crossings.toml fullscale --corner ss_cold`, extracted core).
 
 ## Typical performance curves
@@ -180,8 +183,8 @@ least 25.0 uA in the inverter's output sink and gives -51.5 dB THD (fullscale be
 
 ![Rail rejection](datasheet_psrr.png)
 
-The rail rejection is above 70 dB at 100 kHz, 49.1 to 53.6 dB at 1 MHz, 56.8 to 61.9 dB
-at 2 MHz, 36.8 to 39.1 dB at 10 MHz and 30.3 to 31.7 dB at 20 MHz over the three corners
+The rail rejection is above 70 dB at 100 kHz, 49.0 to 53.6 dB at 1 MHz, 57.0 to 62.2 dB
+at 2 MHz, 36.7 to 39.0 dB at 10 MHz and 30.1 to 31.6 dB at 20 MHz over the three corners
 (psrr bench, make datasheet). Above 1 MHz the AGND buffer's rail dominates, and it reaches
 VOUT through 1 - H_LP.
 
@@ -207,13 +210,13 @@ level is not drawn.
 
 ## Limitations
 
-- THD at the trimmed f0 is -55.0 dB at worst over the corners, but over 10 mismatch
-  samples at ss_cold it spreads from -53.9 to -45.4 dB in LP (fullscale bench, crossings
+- THD at the trimmed f0 is -55.4 dB at worst over the corners, but over 10 mismatch
+  samples at ss_cold it spreads from -53.8 to -39.2 dB in LP (fullscale bench, crossings
   run, schematic).
 - At ff_hot a full-scale tone at f0 leaves the conveyors' floating-pair sink XMFK with
   52 mV of VDS - VDSAT at the signal peak (thd bench, make check), against the 50 mV of
   the project's own row sat_margin.
-- The all-pass flatness is 0.28 to 0.31 dB at codes 15/15 but reaches 0.70 dB at the
+- The all-pass flatness is 0.29 to 0.32 dB at codes 15/15 but reaches 0.82 dB at the
   codes that the trim finds at ss_cold, because the conveyors' excess damping follows the
   R1 and R2 codes and the inverter's gain of 1.10 is fixed.
 - C1 and C2 are two separate common-centroid arrays, so their 0.5 % match depends on a top

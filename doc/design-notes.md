@@ -275,9 +275,10 @@ Each step below was run on the schematic of that step unless it says extracted.
   restores it: its current leaves X but is not copied into Z, so it adds lead to gamma only.
   The quiescent current went back up to 1.5 IB for the same reason.
 - The follower overshot by 14 % at tt with 100 fF of Miller capacitance and the balance
-  capacitor, and by 10.0 % at ff_hot on the extracted cell with 120 fF (step bench). XCC is
-  now 140 fF, and XCX 20 fF: 2.0, 0.4 and 4.8 % at tt, ss_cold and ff_hot (step bench, make
-  check, extracted).
+  capacitor, and by 10.0 % at ff_hot on the extracted cell with 120 fF (step bench). XCC
+  went to 140 fF, with XCX at 20 fF: 2.0, 0.4 and 4.8 % at tt, ss_cold and ff_hot (step
+  bench, make check, extracted). That bench loaded X too lightly, as the section on the
+  follower on its trimmed bank shows.
 - THD at the trimmed f0 read -41.7 dB at ss_cold in LP with 8 uA in the floating pair and
   -49.2 dB with 2 uA (fullscale bench). The larger pair current couples pg more tightly to
   node a. The input pairs then set the limit: a full-scale tone swings X by 0.45 V, beyond
@@ -304,6 +305,54 @@ Each step below was run on the schematic of that step unless it says extracted.
   (`signoff sim crossings/crossings.toml fullscale --corner ss_cold --schematic --samples
   10` at the revision A commit 3f15a43). The row thd_f0 is judged at the corners only, so
   this spread stands in signoff/pending as thd-f0-mismatch.
+
+## The X follower on its trimmed bank
+
+- In the macro, DVCC1's follower (X1 - VF - AGND against -VS3, a 20 mV VIN step in LP at the
+  trimmed codes) overshot by 19.9 % at ff_hot, 10.9 % at tt and 4.7 % at ss_cold with the
+  140 fF Miller capacitor (a deck of the whole macro run outside the benches, extracted
+  core), while the step bench read 4.84 % at worst. The step bench stepped Y1 of both
+  conveyors together with Y2 on AGND, on banks at code 15 and with no wire on X.
+- The X stage's transconductance is only a few times 1/R2, so the X loop's crossover rises
+  and its second pole falls as R2 rises. Broken at XM3's gate in the step bench's setting,
+  the loop kept 59.8 deg at ff_hot on F code 0, 49.9 deg on F code 27 and 48.8 deg on F code
+  31 (a loop-gain deck with Tian injection, extracted dvcc).
+- The step bench now steps each conveyor's Y1 and then its Y2 alone, with X on its bank at
+  the trimmed code and 30 fF of wire, and reads X against AGND. On the 140 fF conveyor it
+  read 18.1 % at ff_hot and 10.0 % at tt on the Y2 step (`signoff sim signoff/gunbiq.toml
+  step`, extracted dvcc).
+- These were tried on the schematic, with the loop-gain deck at ff_hot on F code 27 unless
+  a line says otherwise:
+  - A faster PMOS source (XMPX and XMPZ at half length), twice the floating-pair current,
+    or a quiescent current of 2 IB (on F code 31) raised the margin by 1.4 deg at most or
+    lowered it, because the crossover rose with the output stage's transconductance.
+  - The Miller current returned at the mirror cascode's source (na) gave 46.9 deg.
+  - The zero resistor alone at 10, 15, 25 or 35 kohm gave 43 to 54 deg.
+  - Input degeneration of 24 kohm with a 160 fF Miller capacitor gave 67.4 deg on F code
+    31, but the Q code went to 0 at ss_cold, the noise to 185.5 uVrms at ff_hot in HP and
+    the bandwidth move over the F codes to 7.4 to 11.1 % (trim and noise benches,
+    schematic), because alpha lags more while gamma's lead stays.
+- XCC is now 220 fF and XRC 25 kohm, and XCX is removed. The zero resistor puts the
+  compensation zero under the crossover, so the crossover stays near 51 MHz at ff_hot while
+  the loop keeps 69.1 deg on F code 27, 67.9 deg on F code 31, 76.2 deg at tt and 82.3 deg
+  at ss_cold (the same loop-gain deck, extracted dvcc). The step bench reads 0 % on every
+  conveyor step at every corner (make check), and the macro deck 0.34, 0.08 and 0.11 % at
+  ff_hot, tt and ss_cold.
+- Gamma's lead now comes from the Miller current alone. It grows with R2, so the bandwidth
+  moves by 7.2, 6.1 and 8.8 % over the F codes at tt, ss_cold and ff_hot, against 5.1, 4.2
+  and 6.4 % before, and the all-pass flatness at the trimmed codes is 0.34, 0.82 and 0.52 dB
+  against 0.32, 0.70 and 0.47 dB (trim bench, make check, extracted core). The trim finds
+  the same codes as before at every corner.
+- The X loop's gain at 1 MHz fell by 3 dB (31.4 to 28.4 dB at ss_cold, the loop-gain deck),
+  since below the zero it goes as 1/XCC. THD at the trimmed f0 holds at the corners (row
+  thd_f0, -55.4 dB at worst), but over 10 mismatch samples at ss_cold the crossings run
+  gives -53.8 to -39.2 dB in LP. Removing XCX shifts every later mismatch draw, so that run
+  draws other samples than the record before it. With XCX kept at 1.5 fF, which keeps the
+  draws of that record, the 220 fF compensation moves THD in LP by 0 to +1.3 dB on each
+  sample (`signoff sim crossings/crossings.toml fullscale --corner ss_cold --schematic
+  --samples 10` in a copy of the project). In the worst sample of the new run (-39.2 dB),
+  X2 reads -34.5 dB against -43.7 dB at its input N2, with node a of DVCC2 swinging
+  114 mV, so that distortion arises in DVCC2's class-AB X stage.
 
 ## Input wells of the drawn DVCC+
 

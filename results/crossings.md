@@ -21,7 +21,7 @@ doc/design-notes.md.
 ### dvcc
 
 ```
-dvcc x_ss_cold: idd_ua=100.94, ib_ua=7.5261, alpha=0.99644, gamma=1.0009, alpha_hz=6.463e+07, gamma_hz=3.072e+07, alpha_mhz=64.63, gamma_mhz=30.72, alpha_ph_mhz=38.691, gamma_ph_mhz=-38.208, cy1_ff=11.554, beta=0.99634, beta_hz=6.4293e+07, beta_mhz=64.293, beta_ph_mhz=38.65, cy2_ff=10.255, rx_ohm=58.385, rz_mohm=17.374, cz_ff=26.849, psrr_x_db=75.23, vn_nv=60.745, inz_1k_pa=37.593, inz_100k_pa=5.177, inz_na=4.8671
+dvcc x_ss_cold: idd_ua=100.94, ib_ua=7.5261, alpha=0.99644, gamma=1.0009, alpha_hz=3.6064e+07, gamma_hz=2.1434e+07, alpha_mhz=36.064, gamma_mhz=21.434, alpha_ph_mhz=27.53, gamma_ph_mhz=-28.267, cy1_ff=11.555, beta=0.99634, beta_hz=3.702e+07, beta_mhz=37.02, beta_ph_mhz=27.509, cy2_ff=10.256, rx_ohm=58.385, rz_mohm=17.374, cz_ff=26.849, psrr_x_db=75.413, vn_nv=60.745, inz_1k_pa=37.593, inz_100k_pa=5.177, inz_na=4.8673
 ```
 
 ### rbank
@@ -60,81 +60,81 @@ row loop_pm, met on the schematic: 74.7034 deg (at least 60) at x_ss_cold; 2 val
 ### step
 
 ```
-step x_ss_cold: overshoot_pct=0..0.134
-row follower_overshoot, met on the schematic: 0.134 % (at most 10) at x_ss_cold; 2 values from 0 to 0.134
+step x_ss_cold: fcode=4, qcode=2, overshoot_pct=0..0.343
+row follower_overshoot, met on the schematic: 0.343 % (at most 10) at x_ss_cold; 2 values from 0 to 0.343
 ```
 
 ### function
 
 ```
-function x_ss_cold: f0_khz=826.42, q_fit=1.9906, lp_gain_db=-0.0238, q_bp=2.0021, shape_err_db=0.1696..0.4914, ap_flat_db=0.3916
-row ap_flat, met on the schematic: 0.3916 dB (at most 0.5) at x_ss_cold
-row function_tt, met on the schematic: 0.4914 dB (at most 1) at x_ss_cold; 5 values from 0.1696 to 0.4914
-row function, met on the schematic: 0.4914 dB (at most 1) at x_ss_cold; 5 values from 0.1696 to 0.4914
+function x_ss_cold: f0_khz=826.64, q_fit=1.9934, lp_gain_db=-0.0238, q_bp=2.0049, shape_err_db=0.1653..0.4882, ap_flat_db=0.4067
+row ap_flat, met on the schematic: 0.4067 dB (at most 0.5) at x_ss_cold
+row function_tt, met on the schematic: 0.4882 dB (at most 1) at x_ss_cold; 5 values from 0.1653 to 0.4882
+row function, met on the schematic: 0.4882 dB (at most 1) at x_ss_cold; 5 values from 0.1653 to 0.4882
 ```
 
 ### fullscale
 
 ```
-fullscale x_ss_cold: fcode=4, qcode=2, f0_khz=1007.1, thd_f0_db=-55.37..-48.84, agnd_dev_mv=0.841..1.133, sat_margin_mv=91.5..107.6, dvcc_margin_mv=91.5..107.6, apinv_sink_min_ua=25.11
-tone lp at 1007.1 kHz
-output 795.0 mVpp
-thd_f0_db = -55.37
-tone hp at 1007.1 kHz
-output 782.3 mVpp
-thd_f0_db = -52.97
-tone ap at 1007.1 kHz
-output 430.0 mVpp
-thd_f0_db = -48.84
-margin xdvcc1.input: 431 mV at xm1
-margin xdvcc1.mirror: 155 mV at xml2
+fullscale x_ss_cold: fcode=4, qcode=2, f0_khz=1007.2, thd_f0_db=-54.74..-49.04, agnd_dev_mv=0.853..1.15, sat_margin_mv=89.7..106.2, dvcc_margin_mv=89.7..106.2, apinv_sink_min_ua=25.27
+tone lp at 1007.2 kHz
+output 804.9 mVpp
+thd_f0_db = -54.74
+tone hp at 1007.2 kHz
+output 791.5 mVpp
+thd_f0_db = -53.22
+tone ap at 1007.2 kHz
+output 440.3 mVpp
+thd_f0_db = -49.04
+margin xdvcc1.input: 425 mV at xm1
+margin xdvcc1.mirror: 154 mV at xml2
 margin xdvcc1.control: 375 mV at xmfk
-margin xdvcc1.xstage: 92 mV at xmnx
-margin xdvcc1.zcopy: 101 mV at xmnz
-margin xdvcc2.input: 431 mV at xm2
+margin xdvcc1.xstage: 90 mV at xmnx
+margin xdvcc1.zcopy: 99 mV at xmnz
+margin xdvcc2.input: 426 mV at xm2
 margin xdvcc2.mirror: 155 mV at xml2
 margin xdvcc2.control: 375 mV at xmfk
-margin xdvcc2.xstage: 91 mV at xmnx
-margin xdvcc2.zcopy: 97 mV at xmnz
-margin xobuf.amp: 457 mV at xm2
+margin xdvcc2.xstage: 90 mV at xmnx
+margin xdvcc2.zcopy: 95 mV at xmnz
+margin xobuf.amp: 451 mV at xm2
 margin xagnd.amp: 582 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
-sat_margin_mv = 91.5
-conveyor margin lp: 91 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 91.5
-margin xdvcc1.input: 443 mV at xm1
+sat_margin_mv = 89.7
+conveyor margin lp: 90 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 89.7
+margin xdvcc1.input: 437 mV at xm1
 margin xdvcc1.mirror: 155 mV at xml2
 margin xdvcc1.control: 376 mV at xmfk
-margin xdvcc1.xstage: 109 mV at xmnx
-margin xdvcc1.zcopy: 116 mV at xmnz
-margin xdvcc2.input: 480 mV at xm2
+margin xdvcc1.xstage: 107 mV at xmnx
+margin xdvcc1.zcopy: 115 mV at xmnz
+margin xdvcc2.input: 475 mV at xm2
 margin xdvcc2.mirror: 155 mV at xml2
 margin xdvcc2.control: 376 mV at xmfk
-margin xdvcc2.xstage: 108 mV at xmnx
-margin xdvcc2.zcopy: 116 mV at xmnz
-margin xobuf.amp: 464 mV at xm2
+margin xdvcc2.xstage: 106 mV at xmnx
+margin xdvcc2.zcopy: 114 mV at xmnz
+margin xobuf.amp: 460 mV at xm2
 margin xagnd.amp: 584 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
-sat_margin_mv = 107.6
-conveyor margin hp: 108 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 107.6
-margin xdvcc1.input: 463 mV at xm3
-margin xdvcc1.mirror: 155 mV at xml2
+sat_margin_mv = 106.2
+conveyor margin hp: 106 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 106.2
+margin xdvcc1.input: 459 mV at xm3
+margin xdvcc1.mirror: 154 mV at xml2
 margin xdvcc1.control: 376 mV at xmfk
-margin xdvcc1.xstage: 101 mV at xmnx
-margin xdvcc1.zcopy: 109 mV at xmnz
-margin xdvcc2.input: 458 mV at xm2
-margin xdvcc2.mirror: 155 mV at xml2
+margin xdvcc1.xstage: 100 mV at xmnx
+margin xdvcc1.zcopy: 108 mV at xmnz
+margin xdvcc2.input: 453 mV at xm2
+margin xdvcc2.mirror: 154 mV at xml2
 margin xdvcc2.control: 376 mV at xmfk
-margin xdvcc2.xstage: 100 mV at xmnx
-margin xdvcc2.zcopy: 109 mV at xmnz
-margin xobuf.amp: 643 mV at xm2
+margin xdvcc2.xstage: 99 mV at xmnx
+margin xdvcc2.zcopy: 108 mV at xmnz
+margin xobuf.amp: 638 mV at xm2
 margin xagnd.amp: 585 mV at xm4
-margin xapinv.xloop.xamp.amp: 657 mV at xm4
-sat_margin_mv = 100.5
-conveyor margin ap: 100 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 100.5
-apinv_sink_min_ua = 25.11
+margin xapinv.xloop.xamp.amp: 658 mV at xm4
+sat_margin_mv = 99.1
+conveyor margin ap: 99 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 99.1
+apinv_sink_min_ua = 25.27
 ```
 
 
@@ -143,7 +143,7 @@ apinv_sink_min_ua = 25.11
 ### dvcc
 
 ```
-dvcc x_ff_hot_low: idd_ua=178.12, ib_ua=12.872, alpha=0.99602, gamma=1.0013, alpha_hz=9.4112e+07, gamma_hz=3.7638e+07, alpha_mhz=94.112, gamma_mhz=37.638, alpha_ph_mhz=55.89, gamma_ph_mhz=-46.885, cy1_ff=12.08, beta=0.99565, beta_hz=9.2475e+07, beta_mhz=92.475, beta_ph_mhz=55.779, cy2_ff=11.006, rx_ohm=69.662, rz_mohm=12.242, cz_ff=26.426, psrr_x_db=73.621, vn_nv=70.805, inz_1k_pa=49.739, inz_100k_pa=6.6144, inz_na=6.1844
+dvcc x_ff_hot_low: idd_ua=178.12, ib_ua=12.872, alpha=0.99602, gamma=1.0013, alpha_hz=7.1596e+07, gamma_hz=2.6634e+07, alpha_mhz=71.596, gamma_mhz=26.634, alpha_ph_mhz=40.402, gamma_ph_mhz=-35.206, cy1_ff=12.081, beta=0.99565, beta_hz=6.9578e+07, beta_mhz=69.578, beta_ph_mhz=40.344, cy2_ff=11.007, rx_ohm=69.662, rz_mohm=12.242, cz_ff=26.426, psrr_x_db=73.722, vn_nv=70.805, inz_1k_pa=49.739, inz_100k_pa=6.6144, inz_na=6.1847
 ```
 
 ### rbank
@@ -182,17 +182,17 @@ row loop_pm, met on the schematic: 66.5605 deg (at least 60) at x_ff_hot_low; 2 
 ### step
 
 ```
-step x_ff_hot_low: overshoot_pct=0.263..2.463
-row follower_overshoot, met on the schematic: 2.463 % (at most 10) at x_ff_hot_low; 3 values from 0.263 to 2.463
+step x_ff_hot_low: fcode=27, qcode=30, overshoot_pct=0..0.289
+row follower_overshoot, met on the schematic: 0.289 % (at most 10) at x_ff_hot_low; 2 values from 0 to 0.289
 ```
 
 ### function
 
 ```
-function x_ff_hot_low: f0_khz=1186.1, q_fit=1.983, lp_gain_db=-0.0307, q_bp=1.9966, shape_err_db=0.1792..0.5209, ap_flat_db=0.3507
-row ap_flat, met on the schematic: 0.3507 dB (at most 0.5) at x_ff_hot_low
-row function_tt, met on the schematic: 0.5209 dB (at most 1) at x_ff_hot_low; 5 values from 0.1792 to 0.5209
-row function, met on the schematic: 0.5209 dB (at most 1) at x_ff_hot_low; 5 values from 0.1792 to 0.5209
+function x_ff_hot_low: f0_khz=1186.5, q_fit=1.9854, lp_gain_db=-0.0306, q_bp=1.999, shape_err_db=0.173..0.6363, ap_flat_db=0.3635
+row ap_flat, met on the schematic: 0.3635 dB (at most 0.5) at x_ff_hot_low
+row function_tt, met on the schematic: 0.6363 dB (at most 1) at x_ff_hot_low; 5 values from 0.173 to 0.6363
+row function, met on the schematic: 0.6363 dB (at most 1) at x_ff_hot_low; 5 values from 0.173 to 0.6363
 ```
 
 
@@ -201,7 +201,7 @@ row function, met on the schematic: 0.5209 dB (at most 1) at x_ff_hot_low; 5 val
 ### dvcc
 
 ```
-dvcc x_ss_bcs: idd_ua=182.01, ib_ua=13.362, alpha=0.9963, gamma=1.0012, alpha_hz=9.556e+07, gamma_hz=3.7504e+07, alpha_mhz=95.56, gamma_mhz=37.504, alpha_ph_mhz=55.855, gamma_ph_mhz=-46.5, cy1_ff=11.446, beta=0.99594, beta_hz=9.43e+07, beta_mhz=94.3, beta_ph_mhz=55.725, cy2_ff=10.384, rx_ohm=64.917, rz_mohm=12.78, cz_ff=26.942, psrr_x_db=72.297, vn_nv=73.08, inz_1k_pa=52.836, inz_100k_pa=6.7876, inz_na=6.3155
+dvcc x_ss_bcs: idd_ua=182.01, ib_ua=13.362, alpha=0.9963, gamma=1.0012, alpha_hz=6.9142e+07, gamma_hz=2.6437e+07, alpha_mhz=69.142, gamma_mhz=26.437, alpha_ph_mhz=40.186, gamma_ph_mhz=-34.86, cy1_ff=11.446, beta=0.99594, beta_hz=6.8586e+07, beta_mhz=68.586, beta_ph_mhz=40.119, cy2_ff=10.385, rx_ohm=64.917, rz_mohm=12.78, cz_ff=26.942, psrr_x_db=72.385, vn_nv=73.08, inz_1k_pa=52.836, inz_100k_pa=6.7876, inz_na=6.3157
 ```
 
 ### rbank
@@ -240,57 +240,57 @@ row loop_pm, met on the schematic: 66.4125 deg (at least 60) at x_ss_bcs; 2 valu
 ### step
 
 ```
-step x_ss_bcs: overshoot_pct=0.333..1.381
-row follower_overshoot, met on the schematic: 1.381 % (at most 10) at x_ss_bcs; 3 values from 0.333 to 1.381
+step x_ss_bcs: fcode=27, qcode=30, overshoot_pct=0..0.673
+row follower_overshoot, met on the schematic: 0.673 % (at most 10) at x_ss_bcs; 2 values from 0 to 0.673
 ```
 
 ### function
 
 ```
-function x_ss_bcs: f0_khz=1182.1, q_fit=1.9779, lp_gain_db=-0.0308, q_bp=1.9927, shape_err_db=0.1863..0.5998, ap_flat_db=0.322
-row ap_flat, met on the schematic: 0.322 dB (at most 0.5) at x_ss_bcs
-row function_tt, met on the schematic: 0.5998 dB (at most 1) at x_ss_bcs; 5 values from 0.1863 to 0.5998
-row function, met on the schematic: 0.5998 dB (at most 1) at x_ss_bcs; 5 values from 0.1863 to 0.5998
+function x_ss_bcs: f0_khz=1182.5, q_fit=1.9803, lp_gain_db=-0.0308, q_bp=1.9951, shape_err_db=0.1798..0.7158, ap_flat_db=0.3332
+row ap_flat, met on the schematic: 0.3332 dB (at most 0.5) at x_ss_bcs
+row function_tt, met on the schematic: 0.7158 dB (at most 1) at x_ss_bcs; 5 values from 0.1798 to 0.7158
+row function, met on the schematic: 0.7158 dB (at most 1) at x_ss_bcs; 5 values from 0.1798 to 0.7158
 ```
 
 ### trim
 
 ```
-trim x_ss_bcs temp=27: f0_untrimmed_khz=1193.7, fcode=27, qcode=29, f0_khz=1000.3..1001.7, q=2.0001..2.0023, f0_move_over_q_pct=0.058, bw_move_over_f_pct=5.998, ap_flat_trimmed_db=0.2911, sweeps=25, dvcc_margin_mv=72.5..112.3
-row f0_trimmed, met on the schematic: 1001.741 kHz (at least 980, at most 1020) at x_ss_bcs temp=27; 3 values from 1000.3 to 1001.7
-row q_trimmed, met on the schematic: 2.0023 (at least 1.8, at most 2.2) at x_ss_bcs temp=27; 3 values from 2.0001 to 2.0023
+trim x_ss_bcs temp=27: f0_untrimmed_khz=1194.1, fcode=27, qcode=29, f0_khz=1000.6..1002.1, q=1.9922..1.9945, f0_move_over_q_pct=0.059, bw_move_over_f_pct=8.367, ap_flat_trimmed_db=0.3468, sweeps=24, dvcc_margin_mv=73.5..112.1
+row f0_trimmed, met on the schematic: 1002.052 kHz (at least 980, at most 1020) at x_ss_bcs temp=27; 3 values from 1000.6 to 1002.1
+row q_trimmed, met on the schematic: 1.9922 (at least 1.8, at most 2.2) at x_ss_bcs temp=27; 3 values from 1.9922 to 1.9945
 ```
 
 ### fullscale
 
 ```
-fullscale x_ss_bcs: fcode=27, qcode=29, f0_khz=996.71, thd_f0_db=-56.22..-47.93, agnd_dev_mv=0.565..0.786, sat_margin_mv=52.9..71.2, dvcc_margin_mv=52.9..71.2, apinv_sink_min_ua=48.08
-tone lp at 996.7 kHz
-output 795.2 mVpp
-thd_f0_db = -56.22
-tone hp at 996.7 kHz
-output 781.0 mVpp
-thd_f0_db = -54.81
-tone ap at 996.7 kHz
-output 388.8 mVpp
-thd_f0_db = -47.93
-margin xdvcc1.input: 269 mV at xmt3
+fullscale x_ss_bcs: fcode=27, qcode=29, f0_khz=997.02, thd_f0_db=-55.89..-47.72, agnd_dev_mv=0.564..0.784, sat_margin_mv=53.8..71, dvcc_margin_mv=53.8..71, apinv_sink_min_ua=48.05
+tone lp at 997.0 kHz
+output 793.4 mVpp
+thd_f0_db = -55.89
+tone hp at 997.0 kHz
+output 779.1 mVpp
+thd_f0_db = -54.60
+tone ap at 997.0 kHz
+output 386.7 mVpp
+thd_f0_db = -47.72
+margin xdvcc1.input: 270 mV at xmt3
 margin xdvcc1.mirror: 71 mV at xml2
 margin xdvcc1.control: 130 mV at xmfk
 margin xdvcc1.xstage: 83 mV at xmnx
-margin xdvcc1.zcopy: 53 mV at xmnzc
-margin xdvcc2.input: 267 mV at xmt3
+margin xdvcc1.zcopy: 54 mV at xmnzc
+margin xdvcc2.input: 268 mV at xmt3
 margin xdvcc2.mirror: 71 mV at xml2
 margin xdvcc2.control: 130 mV at xmfk
 margin xdvcc2.xstage: 82 mV at xmnx
-margin xdvcc2.zcopy: 88 mV at xmnz
-margin xobuf.amp: 309 mV at xm2
+margin xdvcc2.zcopy: 89 mV at xmnz
+margin xobuf.amp: 310 mV at xm2
 margin xagnd.amp: 443 mV at xm4
 margin xapinv.xloop.xamp.amp: 581 mV at xm4
-sat_margin_mv = 52.9
-conveyor margin lp: 53 mV at xdvcc1.zcopy.xmnzc
-dvcc_margin_mv = 52.9
-margin xdvcc1.input: 300 mV at xmt1
+sat_margin_mv = 53.8
+conveyor margin lp: 54 mV at xdvcc1.zcopy.xmnzc
+dvcc_margin_mv = 53.8
+margin xdvcc1.input: 301 mV at xmt1
 margin xdvcc1.mirror: 71 mV at xml2
 margin xdvcc1.control: 134 mV at xmfk
 margin xdvcc1.xstage: 95 mV at xmnx
@@ -298,31 +298,31 @@ margin xdvcc1.zcopy: 102 mV at xmnzc
 margin xdvcc2.input: 301 mV at xmt3
 margin xdvcc2.mirror: 71 mV at xml2
 margin xdvcc2.control: 134 mV at xmfk
-margin xdvcc2.xstage: 94 mV at xmnx
+margin xdvcc2.xstage: 95 mV at xmnx
 margin xdvcc2.zcopy: 103 mV at xmnz
-margin xobuf.amp: 317 mV at xm2
+margin xobuf.amp: 318 mV at xm2
 margin xagnd.amp: 446 mV at xm4
 margin xapinv.xloop.xamp.amp: 581 mV at xm4
-sat_margin_mv = 71.2
+sat_margin_mv = 71.0
 conveyor margin hp: 71 mV at xdvcc2.mirror.xml2
-dvcc_margin_mv = 71.2
-margin xdvcc1.input: 300 mV at xmt3
+dvcc_margin_mv = 71.0
+margin xdvcc1.input: 301 mV at xmt3
 margin xdvcc1.mirror: 71 mV at xml2
 margin xdvcc1.control: 133 mV at xmfk
 margin xdvcc1.xstage: 94 mV at xmnx
-margin xdvcc1.zcopy: 98 mV at xmnzc
-margin xdvcc2.input: 298 mV at xmt3
+margin xdvcc1.zcopy: 99 mV at xmnzc
+margin xdvcc2.input: 299 mV at xmt3
 margin xdvcc2.mirror: 71 mV at xml2
 margin xdvcc2.control: 133 mV at xmfk
 margin xdvcc2.xstage: 94 mV at xmnx
 margin xdvcc2.zcopy: 102 mV at xmnz
-margin xobuf.amp: 516 mV at xm2
+margin xobuf.amp: 518 mV at xm2
 margin xagnd.amp: 449 mV at xm4
 margin xapinv.xloop.xamp.amp: 579 mV at xm4
-sat_margin_mv = 71.0
+sat_margin_mv = 70.8
 conveyor margin ap: 71 mV at xdvcc2.mirror.xml2
-dvcc_margin_mv = 71.0
-apinv_sink_min_ua = 48.08
+dvcc_margin_mv = 70.8
+apinv_sink_min_ua = 48.05
 ```
 
 
@@ -331,7 +331,7 @@ apinv_sink_min_ua = 48.08
 ### dvcc
 
 ```
-dvcc x_ff_wcs: idd_ua=105.68, ib_ua=7.5623, alpha=0.99703, gamma=1.001, alpha_hz=6.7309e+07, gamma_hz=3.1402e+07, alpha_mhz=67.309, gamma_mhz=31.402, alpha_ph_mhz=40.359, gamma_ph_mhz=-39.478, cy1_ff=11.935, beta=0.99692, beta_hz=6.6362e+07, beta_mhz=66.362, beta_ph_mhz=40.323, cy2_ff=10.786, rx_ohm=49.194, rz_mohm=15.511, cz_ff=26.361, psrr_x_db=75.505, vn_nv=59.432, inz_1k_pa=36.631, inz_100k_pa=5.1887, inz_na=4.8894
+dvcc x_ff_wcs: idd_ua=105.68, ib_ua=7.5623, alpha=0.99703, gamma=1.001, alpha_hz=3.8698e+07, gamma_hz=2.2269e+07, alpha_mhz=38.698, gamma_mhz=22.269, alpha_ph_mhz=28.85, gamma_ph_mhz=-29.363, cy1_ff=11.936, beta=0.99692, beta_hz=3.9477e+07, beta_mhz=39.477, beta_ph_mhz=28.832, cy2_ff=10.787, rx_ohm=49.194, rz_mohm=15.511, cz_ff=26.361, psrr_x_db=75.722, vn_nv=59.432, inz_1k_pa=36.631, inz_100k_pa=5.1887, inz_na=4.8896
 ```
 
 ### rbank
@@ -370,25 +370,25 @@ row loop_pm, met on the schematic: 75.4133 deg (at least 60) at x_ff_wcs; 2 valu
 ### step
 
 ```
-step x_ff_wcs: overshoot_pct=0..0.091
-row follower_overshoot, met on the schematic: 0.091 % (at most 10) at x_ff_wcs; 2 values from 0 to 0.091
+step x_ff_wcs: fcode=4, qcode=2, overshoot_pct=0..0.177
+row follower_overshoot, met on the schematic: 0.177 % (at most 10) at x_ff_wcs; 2 values from 0 to 0.177
 ```
 
 ### function
 
 ```
-function x_ff_wcs: f0_khz=830.33, q_fit=1.9958, lp_gain_db=-0.0237, q_bp=2.0042, shape_err_db=0.1688..0.4495, ap_flat_db=0.397
-row ap_flat, met on the schematic: 0.397 dB (at most 0.5) at x_ff_wcs
-row function_tt, met on the schematic: 0.4495 dB (at most 1) at x_ff_wcs; 5 values from 0.1688 to 0.4495
-row function, met on the schematic: 0.4495 dB (at most 1) at x_ff_wcs; 5 values from 0.1688 to 0.4495
+function x_ff_wcs: f0_khz=830.56, q_fit=1.9983, lp_gain_db=-0.0236, q_bp=2.0067, shape_err_db=0.1646..0.4468, ap_flat_db=0.411
+row ap_flat, met on the schematic: 0.411 dB (at most 0.5) at x_ff_wcs
+row function_tt, met on the schematic: 0.4468 dB (at most 1) at x_ff_wcs; 5 values from 0.1646 to 0.4468
+row function, met on the schematic: 0.4468 dB (at most 1) at x_ff_wcs; 5 values from 0.1646 to 0.4468
 ```
 
 ### trim
 
 ```
-trim x_ff_wcs temp=27: f0_untrimmed_khz=826.11, fcode=4, qcode=2, f0_khz=1003.5..1009.8, q=1.997..1.9974, f0_move_over_q_pct=0.044, bw_move_over_f_pct=4.335, ap_flat_trimmed_db=0.818, sweeps=26, dvcc_margin_mv=41.4..57.9
-row f0_trimmed, met on the schematic: 1009.787 kHz (at least 980, at most 1020) at x_ff_wcs temp=27; 3 values from 1003.5 to 1009.8
-row q_trimmed, met on the schematic: 1.997 (at least 1.8, at most 2.2) at x_ff_wcs temp=27; 3 values from 1.997 to 1.9974
+trim x_ff_wcs temp=27: f0_untrimmed_khz=826.33, fcode=4, qcode=2, f0_khz=1003.6..1009.9, q=2.0156..2.016, f0_move_over_q_pct=0.045, bw_move_over_f_pct=6.169, ap_flat_trimmed_db=0.9395, sweeps=26, dvcc_margin_mv=39.7..56.5
+row f0_trimmed, met on the schematic: 1009.912 kHz (at least 980, at most 1020) at x_ff_wcs temp=27; 3 values from 1003.6 to 1009.9
+row q_trimmed, met on the schematic: 2.016 (at least 1.8, at most 2.2) at x_ff_wcs temp=27; 3 values from 2.0156 to 2.016
 ```
 
 
@@ -397,7 +397,7 @@ row q_trimmed, met on the schematic: 1.997 (at least 1.8, at most 2.2) at x_ff_w
 ### dvcc
 
 ```
-dvcc x_tt_bcs: idd_ua=160.63, ib_ua=11.67, alpha=0.99702, gamma=1.0013, alpha_hz=1.0005e+08, gamma_hz=3.7804e+07, alpha_mhz=100.05, gamma_mhz=37.804, alpha_ph_mhz=58.142, gamma_ph_mhz=-47.115, cy1_ff=11.684, beta=0.9968, beta_hz=9.8309e+07, beta_mhz=98.309, beta_ph_mhz=58.056, cy2_ff=10.67, rx_ohm=51.161, rz_mohm=12.749, cz_ff=26.587, psrr_x_db=74.958, vn_nv=65.404, inz_1k_pa=47.395, inz_100k_pa=6.1972, inz_na=5.7695
+dvcc x_tt_bcs: idd_ua=160.63, ib_ua=11.67, alpha=0.99702, gamma=1.0013, alpha_hz=7.8221e+07, gamma_hz=2.677e+07, alpha_mhz=78.221, gamma_mhz=26.77, alpha_ph_mhz=41.783, gamma_ph_mhz=-35.395, cy1_ff=11.684, beta=0.9968, beta_hz=7.5584e+07, beta_mhz=75.584, beta_ph_mhz=41.739, cy2_ff=10.67, rx_ohm=51.161, rz_mohm=12.749, cz_ff=26.587, psrr_x_db=75.073, vn_nv=65.404, inz_1k_pa=47.395, inz_100k_pa=6.1972, inz_na=5.7697
 ```
 
 ### rbank
@@ -436,17 +436,17 @@ row loop_pm, met on the schematic: 67.8737 deg (at least 60) at x_tt_bcs; 2 valu
 ### step
 
 ```
-step x_tt_bcs: overshoot_pct=0.232..1.956
-row follower_overshoot, met on the schematic: 1.956 % (at most 10) at x_tt_bcs; 3 values from 0.232 to 1.956
+step x_tt_bcs: fcode=27, qcode=30, overshoot_pct=0..0.269
+row follower_overshoot, met on the schematic: 0.269 % (at most 10) at x_tt_bcs; 2 values from 0 to 0.269
 ```
 
 ### function
 
 ```
-function x_tt_bcs: f0_khz=1195.1, q_fit=1.9851, lp_gain_db=-0.0286, q_bp=1.9972, shape_err_db=0.1766..0.4785, ap_flat_db=0.3367
-row ap_flat, met on the schematic: 0.3367 dB (at most 0.5) at x_tt_bcs
-row function_tt, met on the schematic: 0.4785 dB (at most 1) at x_tt_bcs; 5 values from 0.1766 to 0.4785
-row function, met on the schematic: 0.4785 dB (at most 1) at x_tt_bcs; 5 values from 0.1766 to 0.4785
+function x_tt_bcs: f0_khz=1195.5, q_fit=1.987, lp_gain_db=-0.0286, q_bp=1.9993, shape_err_db=0.1706..0.5227, ap_flat_db=0.347
+row ap_flat, met on the schematic: 0.347 dB (at most 0.5) at x_tt_bcs
+row function_tt, met on the schematic: 0.5227 dB (at most 1) at x_tt_bcs; 5 values from 0.1706 to 0.5227
+row function, met on the schematic: 0.5227 dB (at most 1) at x_tt_bcs; 5 values from 0.1706 to 0.5227
 ```
 
 
@@ -455,7 +455,7 @@ row function, met on the schematic: 0.4785 dB (at most 1) at x_tt_bcs; 5 values 
 ### dvcc
 
 ```
-dvcc x_tt_wcs: idd_ua=118.94, ib_ua=8.6081, alpha=0.99644, gamma=1.001, alpha_hz=6.2743e+07, gamma_hz=3.0923e+07, alpha_mhz=62.743, gamma_mhz=30.923, alpha_ph_mhz=38.163, gamma_ph_mhz=-38.683, cy1_ff=11.731, beta=0.99628, beta_hz=6.2243e+07, beta_mhz=62.243, beta_ph_mhz=38.124, cy2_ff=10.477, rx_ohm=59.423, rz_mohm=16.452, cz_ff=26.548, psrr_x_db=75.103, vn_nv=69.087, inz_1k_pa=42.196, inz_100k_pa=5.8804, inz_na=5.5385
+dvcc x_tt_wcs: idd_ua=118.94, ib_ua=8.6081, alpha=0.99644, gamma=1.001, alpha_hz=3.5255e+07, gamma_hz=2.1736e+07, alpha_mhz=35.255, gamma_mhz=21.736, alpha_ph_mhz=27.31, gamma_ph_mhz=-28.673, cy1_ff=11.732, beta=0.99628, beta_hz=3.6018e+07, beta_mhz=36.018, beta_ph_mhz=27.291, cy2_ff=10.478, rx_ohm=59.423, rz_mohm=16.452, cz_ff=26.548, psrr_x_db=75.276, vn_nv=69.087, inz_1k_pa=42.196, inz_100k_pa=5.8804, inz_na=5.5388
 ```
 
 ### rbank
@@ -494,17 +494,17 @@ row loop_pm, met on the schematic: 73.4574 deg (at least 60) at x_tt_wcs; 2 valu
 ### step
 
 ```
-step x_tt_wcs: overshoot_pct=0..0.127
-row follower_overshoot, met on the schematic: 0.127 % (at most 10) at x_tt_wcs; 2 values from 0 to 0.127
+step x_tt_wcs: fcode=4, qcode=2, overshoot_pct=0..0.293
+row follower_overshoot, met on the schematic: 0.293 % (at most 10) at x_tt_wcs; 2 values from 0 to 0.293
 ```
 
 ### function
 
 ```
-function x_tt_wcs: f0_khz=825.27, q_fit=1.9942, lp_gain_db=-0.0246, q_bp=2.0056, shape_err_db=0.1669..0.486, ap_flat_db=0.432
-row ap_flat, met on the schematic: 0.432 dB (at most 0.5) at x_tt_wcs
-row function_tt, met on the schematic: 0.486 dB (at most 1) at x_tt_wcs; 5 values from 0.1669 to 0.486
-row function, met on the schematic: 0.486 dB (at most 1) at x_tt_wcs; 5 values from 0.1669 to 0.486
+function x_tt_wcs: f0_khz=825.48, q_fit=1.9977, lp_gain_db=-0.0246, q_bp=2.0091, shape_err_db=0.1627..0.4829, ap_flat_db=0.4502
+row ap_flat, met on the schematic: 0.4502 dB (at most 0.5) at x_tt_wcs
+row function_tt, met on the schematic: 0.4829 dB (at most 1) at x_tt_wcs; 5 values from 0.1627 to 0.4829
+row function, met on the schematic: 0.4829 dB (at most 1) at x_tt_wcs; 5 values from 0.1627 to 0.4829
 ```
 
 
@@ -513,595 +513,595 @@ row function, met on the schematic: 0.486 dB (at most 1) at x_tt_wcs; 5 values f
 ### fullscale
 
 ```
-fullscale ss_cold mismatch: fcode=3..5(sigma 0.568), qcode=1..3(sigma 0.667), f0_khz=992.48..1013.2(sigma 6.96), thd_f0_db=-53.89..-41.74(sigma 3.22), agnd_dev_mv=0.678..1.598(sigma 0.227), sat_margin_mv=78.5..112.3(sigma 9.5), dvcc_margin_mv=78.5..112.3(sigma 9.5), apinv_sink_min_ua=21.68..31.82(sigma 3.29)
+fullscale ss_cold mismatch: fcode=3..4(sigma 0.316), qcode=1..2(sigma 0.483), f0_khz=993.97..1015.6(sigma 8.29), thd_f0_db=-57.95..-36.2(sigma 4.47), agnd_dev_mv=0.675..1.652(sigma 0.243), sat_margin_mv=77.4..109.9(sigma 8.53), dvcc_margin_mv=77.4..109.9(sigma 8.53), apinv_sink_min_ua=21.72..31.88(sigma 3.23)
 ss_cold_sample_1:
-tone lp at 992.5 kHz
-output 793.2 mVpp
-thd_f0_db = -51.72
-tone hp at 992.5 kHz
-output 777.7 mVpp
-thd_f0_db = -51.19
-tone ap at 992.5 kHz
-output 432.1 mVpp
-thd_f0_db = -45.53
-margin xdvcc1.input: 430 mV at xm1
-margin xdvcc1.mirror: 149 mV at xml2
-margin xdvcc1.control: 390 mV at xmfk
-margin xdvcc1.xstage: 83 mV at xmnx
-margin xdvcc1.zcopy: 94 mV at xmnz
-margin xdvcc2.input: 421 mV at xm2
-margin xdvcc2.mirror: 152 mV at xml2
-margin xdvcc2.control: 380 mV at xmfk
-margin xdvcc2.xstage: 86 mV at xmnx
-margin xdvcc2.zcopy: 95 mV at xmnz
+tone lp at 1015.0 kHz
+output 791.6 mVpp
+thd_f0_db = -53.80
+tone hp at 1015.0 kHz
+output 787.0 mVpp
+thd_f0_db = -57.95
+tone ap at 1015.0 kHz
+output 441.2 mVpp
+thd_f0_db = -52.40
+margin xdvcc1.input: 433 mV at xm1
+margin xdvcc1.mirror: 148 mV at xml2
+margin xdvcc1.control: 375 mV at xmfk
+margin xdvcc1.xstage: 84 mV at xmnx
+margin xdvcc1.zcopy: 89 mV at xmnz
+margin xdvcc2.input: 418 mV at xm2
+margin xdvcc2.mirror: 157 mV at xml2
+margin xdvcc2.control: 376 mV at xmfk
+margin xdvcc2.xstage: 87 mV at xmnx
+margin xdvcc2.zcopy: 91 mV at xmnz
 margin xobuf.amp: 462 mV at xm2
 margin xagnd.amp: 570 mV at xm4
 margin xapinv.xloop.xamp.amp: 650 mV at xm6
-sat_margin_mv = 82.6
-conveyor margin lp: 83 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 82.6
-margin xdvcc1.input: 440 mV at xm1
-margin xdvcc1.mirror: 149 mV at xml2
-margin xdvcc1.control: 392 mV at xmfk
-margin xdvcc1.xstage: 99 mV at xmnx
-margin xdvcc1.zcopy: 110 mV at xmnz
-margin xdvcc2.input: 473 mV at xm2
-margin xdvcc2.mirror: 151 mV at xml2
-margin xdvcc2.control: 382 mV at xmfk
-margin xdvcc2.xstage: 101 mV at xmnx
-margin xdvcc2.zcopy: 113 mV at xmnz
-margin xobuf.amp: 469 mV at xm2
+sat_margin_mv = 83.6
+conveyor margin lp: 84 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 83.6
+margin xdvcc1.input: 437 mV at xm1
+margin xdvcc1.mirror: 148 mV at xml2
+margin xdvcc1.control: 377 mV at xmfk
+margin xdvcc1.xstage: 100 mV at xmnx
+margin xdvcc1.zcopy: 105 mV at xmnz
+margin xdvcc2.input: 469 mV at xm2
+margin xdvcc2.mirror: 157 mV at xml2
+margin xdvcc2.control: 378 mV at xmfk
+margin xdvcc2.xstage: 102 mV at xmnx
+margin xdvcc2.zcopy: 109 mV at xmnz
+margin xobuf.amp: 462 mV at xm2
 margin xagnd.amp: 572 mV at xm4
 margin xapinv.xloop.xamp.amp: 646 mV at xm6
-sat_margin_mv = 99.0
-conveyor margin hp: 99 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 99.0
-margin xdvcc1.input: 463 mV at xm3
-margin xdvcc1.mirror: 149 mV at xml2
-margin xdvcc1.control: 391 mV at xmfk
-margin xdvcc1.xstage: 90 mV at xmnx
-margin xdvcc1.zcopy: 102 mV at xmnz
-margin xdvcc2.input: 439 mV at xm2
-margin xdvcc2.mirror: 151 mV at xml2
-margin xdvcc2.control: 381 mV at xmfk
-margin xdvcc2.xstage: 95 mV at xmnx
-margin xdvcc2.zcopy: 108 mV at xmnz
-margin xobuf.amp: 648 mV at xm2
+sat_margin_mv = 100.4
+conveyor margin hp: 100 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 100.4
+margin xdvcc1.input: 464 mV at xm3
+margin xdvcc1.mirror: 148 mV at xml2
+margin xdvcc1.control: 376 mV at xmfk
+margin xdvcc1.xstage: 92 mV at xmnx
+margin xdvcc1.zcopy: 97 mV at xmnz
+margin xdvcc2.input: 437 mV at xm2
+margin xdvcc2.mirror: 156 mV at xml2
+margin xdvcc2.control: 377 mV at xmfk
+margin xdvcc2.xstage: 97 mV at xmnx
+margin xdvcc2.zcopy: 104 mV at xmnz
+margin xobuf.amp: 639 mV at xm1
 margin xagnd.amp: 574 mV at xm4
 margin xapinv.xloop.xamp.amp: 646 mV at xm6
-sat_margin_mv = 90.5
-conveyor margin ap: 90 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 90.5
-apinv_sink_min_ua = 26.07
+sat_margin_mv = 92.2
+conveyor margin ap: 92 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 92.2
+apinv_sink_min_ua = 26.29
 ss_cold_sample_2:
-tone lp at 997.1 kHz
-output 792.6 mVpp
-thd_f0_db = -47.75
-tone hp at 997.1 kHz
-output 781.4 mVpp
-thd_f0_db = -48.34
-tone ap at 997.1 kHz
-output 431.5 mVpp
-thd_f0_db = -43.34
-margin xdvcc1.input: 425 mV at xm1
+tone lp at 1002.7 kHz
+output 802.7 mVpp
+thd_f0_db = -47.59
+tone hp at 1002.7 kHz
+output 795.8 mVpp
+thd_f0_db = -51.74
+tone ap at 1002.7 kHz
+output 443.0 mVpp
+thd_f0_db = -46.66
+margin xdvcc1.input: 422 mV at xm1
 margin xdvcc1.mirror: 155 mV at xml2
-margin xdvcc1.control: 378 mV at xmfk
-margin xdvcc1.xstage: 91 mV at xmnx
-margin xdvcc1.zcopy: 98 mV at xmnz
-margin xdvcc2.input: 436 mV at xm3
-margin xdvcc2.mirror: 147 mV at xml2
-margin xdvcc2.control: 357 mV at xmfk
-margin xdvcc2.xstage: 83 mV at xmnx
-margin xdvcc2.zcopy: 90 mV at xmnz
-margin xobuf.amp: 453 mV at xm2
+margin xdvcc1.control: 407 mV at xmfk
+margin xdvcc1.xstage: 85 mV at xmnx
+margin xdvcc1.zcopy: 87 mV at xmpz
+margin xdvcc2.input: 433 mV at xm2
+margin xdvcc2.mirror: 150 mV at xml2
+margin xdvcc2.control: 360 mV at xmfk
+margin xdvcc2.xstage: 93 mV at xmnx
+margin xdvcc2.zcopy: 97 mV at xmnz
+margin xobuf.amp: 449 mV at xm2
 margin xagnd.amp: 570 mV at xm4
 margin xapinv.xloop.xamp.amp: 654 mV at xm4
-sat_margin_mv = 82.6
-conveyor margin lp: 83 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 82.6
-margin xdvcc1.input: 433 mV at xm1
+sat_margin_mv = 85.3
+conveyor margin lp: 85 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 85.3
+margin xdvcc1.input: 426 mV at xm1
 margin xdvcc1.mirror: 155 mV at xml2
-margin xdvcc1.control: 380 mV at xmfk
-margin xdvcc1.xstage: 105 mV at xmnx
-margin xdvcc1.zcopy: 112 mV at xmnz
-margin xdvcc2.input: 484 mV at xm3
-margin xdvcc2.mirror: 147 mV at xml2
-margin xdvcc2.control: 359 mV at xmfk
-margin xdvcc2.xstage: 98 mV at xmnx
-margin xdvcc2.zcopy: 108 mV at xmnz
-margin xobuf.amp: 457 mV at xm2
+margin xdvcc1.control: 409 mV at xmfk
+margin xdvcc1.xstage: 100 mV at xmnx
+margin xdvcc1.zcopy: 115 mV at xmnz
+margin xdvcc2.input: 482 mV at xm2
+margin xdvcc2.mirror: 150 mV at xml2
+margin xdvcc2.control: 361 mV at xmfk
+margin xdvcc2.xstage: 109 mV at xmnx
+margin xdvcc2.zcopy: 115 mV at xmnz
+margin xobuf.amp: 451 mV at xm2
 margin xagnd.amp: 572 mV at xm4
 margin xapinv.xloop.xamp.amp: 652 mV at xm6
-sat_margin_mv = 98.0
-conveyor margin hp: 98 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 98.0
-margin xdvcc1.input: 469 mV at xm3
+sat_margin_mv = 100.2
+conveyor margin hp: 100 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 100.2
+margin xdvcc1.input: 463 mV at xm3
 margin xdvcc1.mirror: 155 mV at xml2
-margin xdvcc1.control: 379 mV at xmfk
-margin xdvcc1.xstage: 98 mV at xmnx
-margin xdvcc1.zcopy: 105 mV at xmnz
-margin xdvcc2.input: 459 mV at xm2
-margin xdvcc2.mirror: 147 mV at xml2
-margin xdvcc2.control: 358 mV at xmfk
-margin xdvcc2.xstage: 93 mV at xmnx
-margin xdvcc2.zcopy: 104 mV at xmnz
-margin xobuf.amp: 638 mV at xm2
+margin xdvcc1.control: 408 mV at xmfk
+margin xdvcc1.xstage: 94 mV at xmnx
+margin xdvcc1.zcopy: 108 mV at xmpz
+margin xdvcc2.input: 456 mV at xm2
+margin xdvcc2.mirror: 150 mV at xml2
+margin xdvcc2.control: 361 mV at xmfk
+margin xdvcc2.xstage: 104 mV at xmnx
+margin xdvcc2.zcopy: 111 mV at xmnz
+margin xobuf.amp: 632 mV at xm1
 margin xagnd.amp: 573 mV at xm4
-margin xapinv.xloop.xamp.amp: 652 mV at xm6
-sat_margin_mv = 92.6
-conveyor margin ap: 93 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 92.6
-apinv_sink_min_ua = 21.68
+margin xapinv.xloop.xamp.amp: 653 mV at xm6
+sat_margin_mv = 93.7
+conveyor margin ap: 94 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 93.7
+apinv_sink_min_ua = 21.72
 ss_cold_sample_3:
-tone lp at 998.0 kHz
-output 792.7 mVpp
-thd_f0_db = -53.89
-tone hp at 998.0 kHz
-output 778.4 mVpp
-thd_f0_db = -50.91
-tone ap at 998.0 kHz
-output 426.2 mVpp
-thd_f0_db = -47.01
-margin xdvcc1.input: 432 mV at xm3
+tone lp at 1001.1 kHz
+output 801.7 mVpp
+thd_f0_db = -49.44
+tone hp at 1001.1 kHz
+output 788.8 mVpp
+thd_f0_db = -52.42
+tone ap at 1001.1 kHz
+output 435.2 mVpp
+thd_f0_db = -48.83
+margin xdvcc1.input: 422 mV at xm3
 margin xdvcc1.mirror: 160 mV at xml2
-margin xdvcc1.control: 368 mV at xmfk
-margin xdvcc1.xstage: 101 mV at xmnx
-margin xdvcc1.zcopy: 103 mV at xmnzc
-margin xdvcc2.input: 406 mV at xmt2
-margin xdvcc2.mirror: 151 mV at xml1
-margin xdvcc2.control: 340 mV at xmfk
-margin xdvcc2.xstage: 89 mV at xmnx
-margin xdvcc2.zcopy: 95 mV at xmnz
-margin xobuf.amp: 459 mV at xm2
+margin xdvcc1.control: 383 mV at xmfk
+margin xdvcc1.xstage: 95 mV at xmnx
+margin xdvcc1.zcopy: 105 mV at xmnzc
+margin xdvcc2.input: 408 mV at xmt3
+margin xdvcc2.mirror: 160 mV at xml2
+margin xdvcc2.control: 385 mV at xmfk
+margin xdvcc2.xstage: 94 mV at xmnx
+margin xdvcc2.zcopy: 96 mV at xmnz
+margin xobuf.amp: 452 mV at xm2
 margin xagnd.amp: 566 mV at xm4
 margin xapinv.xloop.xamp.amp: 664 mV at xm6
-sat_margin_mv = 89.0
-conveyor margin lp: 89 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 89.0
-margin xdvcc1.input: 447 mV at xm1
+sat_margin_mv = 94.3
+conveyor margin lp: 94 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 94.3
+margin xdvcc1.input: 438 mV at xm1
 margin xdvcc1.mirror: 160 mV at xml2
-margin xdvcc1.control: 369 mV at xmfk
-margin xdvcc1.xstage: 117 mV at xmnx
-margin xdvcc1.zcopy: 125 mV at xmnz
-margin xdvcc2.input: 435 mV at xmt2
-margin xdvcc2.mirror: 151 mV at xml1
-margin xdvcc2.control: 342 mV at xmfk
-margin xdvcc2.xstage: 105 mV at xmnx
-margin xdvcc2.zcopy: 113 mV at xmnz
-margin xobuf.amp: 466 mV at xm2
-margin xagnd.amp: 568 mV at xm4
+margin xdvcc1.control: 384 mV at xmfk
+margin xdvcc1.xstage: 112 mV at xmnx
+margin xdvcc1.zcopy: 121 mV at xmnz
+margin xdvcc2.input: 437 mV at xmt3
+margin xdvcc2.mirror: 160 mV at xml2
+margin xdvcc2.control: 387 mV at xmfk
+margin xdvcc2.xstage: 110 mV at xmnx
+margin xdvcc2.zcopy: 114 mV at xmnz
+margin xobuf.amp: 457 mV at xm2
+margin xagnd.amp: 567 mV at xm4
 margin xapinv.xloop.xamp.amp: 661 mV at xm6
-sat_margin_mv = 104.8
-conveyor margin hp: 105 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 104.8
+sat_margin_mv = 109.5
+conveyor margin hp: 110 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 109.5
 margin xdvcc1.input: 449 mV at xmt3
 margin xdvcc1.mirror: 160 mV at xml2
-margin xdvcc1.control: 368 mV at xmfk
-margin xdvcc1.xstage: 109 mV at xmnx
-margin xdvcc1.zcopy: 118 mV at xmnz
-margin xdvcc2.input: 420 mV at xmt2
-margin xdvcc2.mirror: 151 mV at xml2
-margin xdvcc2.control: 341 mV at xmfk
-margin xdvcc2.xstage: 97 mV at xmnx
-margin xdvcc2.zcopy: 106 mV at xmnz
-margin xobuf.amp: 646 mV at xm2
+margin xdvcc1.control: 384 mV at xmfk
+margin xdvcc1.xstage: 105 mV at xmnx
+margin xdvcc1.zcopy: 114 mV at xmnz
+margin xdvcc2.input: 425 mV at xmt3
+margin xdvcc2.mirror: 160 mV at xml2
+margin xdvcc2.control: 386 mV at xmfk
+margin xdvcc2.xstage: 102 mV at xmnx
+margin xdvcc2.zcopy: 108 mV at xmnz
+margin xobuf.amp: 638 mV at xm2
 margin xagnd.amp: 569 mV at xm4
 margin xapinv.xloop.xamp.amp: 661 mV at xm6
-sat_margin_mv = 97.1
-conveyor margin ap: 97 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 97.1
-apinv_sink_min_ua = 31.82
+sat_margin_mv = 102.4
+conveyor margin ap: 102 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 102.4
+apinv_sink_min_ua = 31.88
 ss_cold_sample_4:
-tone lp at 1002.9 kHz
-output 785.8 mVpp
-thd_f0_db = -52.61
-tone hp at 1002.9 kHz
-output 779.3 mVpp
-thd_f0_db = -52.05
-tone ap at 1002.9 kHz
-output 425.5 mVpp
-thd_f0_db = -47.06
-margin xdvcc1.input: 434 mV at xmt3
-margin xdvcc1.mirror: 156 mV at xml1
-margin xdvcc1.control: 365 mV at xmfk
-margin xdvcc1.xstage: 95 mV at xmnx
-margin xdvcc1.zcopy: 104 mV at xmnz
-margin xdvcc2.input: 427 mV at xm2
-margin xdvcc2.mirror: 155 mV at xml2
+tone lp at 996.6 kHz
+output 795.3 mVpp
+thd_f0_db = -51.35
+tone hp at 996.6 kHz
+output 783.0 mVpp
+thd_f0_db = -50.32
+tone ap at 996.6 kHz
+output 434.8 mVpp
+thd_f0_db = -44.95
+margin xdvcc1.input: 428 mV at xm1
+margin xdvcc1.mirror: 155 mV at xml1
+margin xdvcc1.control: 384 mV at xmfk
+margin xdvcc1.xstage: 94 mV at xmnx
+margin xdvcc1.zcopy: 105 mV at xmnz
+margin xdvcc2.input: 428 mV at xm2
+margin xdvcc2.mirror: 162 mV at xml2
 margin xdvcc2.control: 383 mV at xmfk
-margin xdvcc2.xstage: 93 mV at xmnx
-margin xdvcc2.zcopy: 96 mV at xmnz
-margin xobuf.amp: 466 mV at xm2
+margin xdvcc2.xstage: 95 mV at xmnx
+margin xdvcc2.zcopy: 102 mV at xmnz
+margin xobuf.amp: 455 mV at xm2
 margin xagnd.amp: 578 mV at xm4
 margin xapinv.xloop.xamp.amp: 651 mV at xm6
-sat_margin_mv = 92.6
-conveyor margin lp: 93 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 92.6
-margin xdvcc1.input: 449 mV at xm1
-margin xdvcc1.mirror: 156 mV at xml1
-margin xdvcc1.control: 366 mV at xmfk
-margin xdvcc1.xstage: 111 mV at xmnx
-margin xdvcc1.zcopy: 119 mV at xmnz
-margin xdvcc2.input: 459 mV at xmt3
-margin xdvcc2.mirror: 155 mV at xml2
+sat_margin_mv = 94.1
+conveyor margin lp: 94 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 94.1
+margin xdvcc1.input: 438 mV at xm1
+margin xdvcc1.mirror: 155 mV at xml1
+margin xdvcc1.control: 386 mV at xmfk
+margin xdvcc1.xstage: 110 mV at xmnx
+margin xdvcc1.zcopy: 120 mV at xmnz
+margin xdvcc2.input: 462 mV at xmt3
+margin xdvcc2.mirror: 162 mV at xml2
 margin xdvcc2.control: 384 mV at xmfk
-margin xdvcc2.xstage: 108 mV at xmnx
-margin xdvcc2.zcopy: 114 mV at xmnz
-margin xobuf.amp: 469 mV at xm2
+margin xdvcc2.xstage: 111 mV at xmnx
+margin xdvcc2.zcopy: 121 mV at xmnz
+margin xobuf.amp: 462 mV at xm2
 margin xagnd.amp: 580 mV at xm4
 margin xapinv.xloop.xamp.amp: 648 mV at xm6
-sat_margin_mv = 108.0
-conveyor margin hp: 108 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 108.0
-margin xdvcc1.input: 449 mV at xmt3
-margin xdvcc1.mirror: 156 mV at xml1
-margin xdvcc1.control: 366 mV at xmfk
-margin xdvcc1.xstage: 104 mV at xmnx
+sat_margin_mv = 109.9
+conveyor margin hp: 110 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 109.9
+margin xdvcc1.input: 451 mV at xmt3
+margin xdvcc1.mirror: 155 mV at xml1
+margin xdvcc1.control: 385 mV at xmfk
+margin xdvcc1.xstage: 102 mV at xmnx
 margin xdvcc1.zcopy: 112 mV at xmnz
-margin xdvcc2.input: 444 mV at xmt3
-margin xdvcc2.mirror: 155 mV at xml2
-margin xdvcc2.control: 384 mV at xmfk
-margin xdvcc2.xstage: 103 mV at xmnx
-margin xdvcc2.zcopy: 110 mV at xmnz
-margin xobuf.amp: 650 mV at xm2
+margin xdvcc2.input: 446 mV at xmt3
+margin xdvcc2.mirror: 162 mV at xml2
+margin xdvcc2.control: 383 mV at xmfk
+margin xdvcc2.xstage: 105 mV at xmnx
+margin xdvcc2.zcopy: 116 mV at xmnz
+margin xobuf.amp: 641 mV at xm2
 margin xagnd.amp: 582 mV at xm4
 margin xapinv.xloop.xamp.amp: 648 mV at xm6
-sat_margin_mv = 102.9
-conveyor margin ap: 103 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 102.9
-apinv_sink_min_ua = 31.36
+sat_margin_mv = 102.1
+conveyor margin ap: 102 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 102.1
+apinv_sink_min_ua = 31.25
 ss_cold_sample_5:
-tone lp at 997.1 kHz
-output 798.8 mVpp
-thd_f0_db = -46.14
-tone hp at 997.1 kHz
-output 792.8 mVpp
-thd_f0_db = -48.52
-tone ap at 997.1 kHz
-output 428.1 mVpp
-thd_f0_db = -41.74
-margin xdvcc1.input: 426 mV at xm3
-margin xdvcc1.mirror: 157 mV at xml1
-margin xdvcc1.control: 390 mV at xmfk
-margin xdvcc1.xstage: 88 mV at xmpx
-margin xdvcc1.zcopy: 91 mV at xmpz
-margin xdvcc2.input: 419 mV at xm2
-margin xdvcc2.mirror: 158 mV at xml2
-margin xdvcc2.control: 372 mV at xmfk
-margin xdvcc2.xstage: 92 mV at xmnx
-margin xdvcc2.zcopy: 94 mV at xmnz
-margin xobuf.amp: 455 mV at xm2
+tone lp at 995.9 kHz
+output 812.1 mVpp
+thd_f0_db = -50.46
+tone hp at 995.9 kHz
+output 790.1 mVpp
+thd_f0_db = -51.61
+tone ap at 995.9 kHz
+output 442.9 mVpp
+thd_f0_db = -45.21
+margin xdvcc1.input: 423 mV at xm3
+margin xdvcc1.mirror: 156 mV at xml1
+margin xdvcc1.control: 398 mV at xmfk
+margin xdvcc1.xstage: 77 mV at xmpx
+margin xdvcc1.zcopy: 83 mV at xmpz
+margin xdvcc2.input: 416 mV at xm2
+margin xdvcc2.mirror: 150 mV at xml2
+margin xdvcc2.control: 374 mV at xmfk
+margin xdvcc2.xstage: 83 mV at xmnx
+margin xdvcc2.zcopy: 87 mV at xmnz
+margin xobuf.amp: 447 mV at xm2
 margin xagnd.amp: 585 mV at xm4
 margin xapinv.xloop.xamp.amp: 660 mV at xm4
-sat_margin_mv = 87.9
-conveyor margin lp: 88 mV at xdvcc1.xstage.xmpx
-dvcc_margin_mv = 87.9
-margin xdvcc1.input: 435 mV at xm1
-margin xdvcc1.mirror: 157 mV at xml1
-margin xdvcc1.control: 392 mV at xmfk
-margin xdvcc1.xstage: 111 mV at xmnx
-margin xdvcc1.zcopy: 118 mV at xmnz
-margin xdvcc2.input: 470 mV at xm2
-margin xdvcc2.mirror: 158 mV at xml2
-margin xdvcc2.control: 374 mV at xmfk
-margin xdvcc2.xstage: 107 mV at xmnx
-margin xdvcc2.zcopy: 112 mV at xmnz
-margin xobuf.amp: 457 mV at xm2
+sat_margin_mv = 77.4
+conveyor margin lp: 77 mV at xdvcc1.xstage.xmpx
+dvcc_margin_mv = 77.4
+margin xdvcc1.input: 441 mV at xm1
+margin xdvcc1.mirror: 156 mV at xml1
+margin xdvcc1.control: 399 mV at xmfk
+margin xdvcc1.xstage: 110 mV at xmnx
+margin xdvcc1.zcopy: 117 mV at xmnz
+margin xdvcc2.input: 471 mV at xm2
+margin xdvcc2.mirror: 150 mV at xml2
+margin xdvcc2.control: 376 mV at xmfk
+margin xdvcc2.xstage: 100 mV at xmnx
+margin xdvcc2.zcopy: 107 mV at xmnz
+margin xobuf.amp: 458 mV at xm2
+margin xagnd.amp: 586 mV at xm4
+margin xapinv.xloop.xamp.amp: 657 mV at xm6
+sat_margin_mv = 100.3
+conveyor margin hp: 100 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 100.3
+margin xdvcc1.input: 452 mV at xm3
+margin xdvcc1.mirror: 156 mV at xml1
+margin xdvcc1.control: 398 mV at xmfk
+margin xdvcc1.xstage: 98 mV at xmpx
+margin xdvcc1.zcopy: 104 mV at xmpz
+margin xdvcc2.input: 444 mV at xm2
+margin xdvcc2.mirror: 150 mV at xml2
+margin xdvcc2.control: 375 mV at xmfk
+margin xdvcc2.xstage: 93 mV at xmnx
+margin xdvcc2.zcopy: 100 mV at xmnz
+margin xobuf.amp: 637 mV at xm2
 margin xagnd.amp: 587 mV at xm4
-margin xapinv.xloop.xamp.amp: 657 mV at xm6
-sat_margin_mv = 107.1
-conveyor margin hp: 107 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 107.1
-margin xdvcc1.input: 461 mV at xm3
-margin xdvcc1.mirror: 157 mV at xml1
-margin xdvcc1.control: 391 mV at xmfk
-margin xdvcc1.xstage: 105 mV at xmnx
-margin xdvcc1.zcopy: 113 mV at xmnz
-margin xdvcc2.input: 452 mV at xm2
-margin xdvcc2.mirror: 158 mV at xml2
-margin xdvcc2.control: 373 mV at xmfk
-margin xdvcc2.xstage: 103 mV at xmnx
-margin xdvcc2.zcopy: 108 mV at xmnz
-margin xobuf.amp: 646 mV at xm2
-margin xagnd.amp: 588 mV at xm4
-margin xapinv.xloop.xamp.amp: 657 mV at xm6
-sat_margin_mv = 102.8
-conveyor margin ap: 103 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 102.8
-apinv_sink_min_ua = 27.38
+margin xapinv.xloop.xamp.amp: 658 mV at xm6
+sat_margin_mv = 92.8
+conveyor margin ap: 93 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 92.8
+apinv_sink_min_ua = 27.71
 ss_cold_sample_6:
-tone lp at 1010.0 kHz
-output 797.5 mVpp
-thd_f0_db = -52.27
-tone hp at 1010.0 kHz
-output 789.2 mVpp
-thd_f0_db = -53.49
-tone ap at 1010.0 kHz
-output 428.6 mVpp
-thd_f0_db = -46.25
-margin xdvcc1.input: 427 mV at xm3
+tone lp at 1015.6 kHz
+output 799.4 mVpp
+thd_f0_db = -52.16
+tone hp at 1015.6 kHz
+output 786.2 mVpp
+thd_f0_db = -53.03
+tone ap at 1015.6 kHz
+output 438.0 mVpp
+thd_f0_db = -46.08
+margin xdvcc1.input: 430 mV at xm3
 margin xdvcc1.mirror: 159 mV at xml2
-margin xdvcc1.control: 367 mV at xmfk
-margin xdvcc1.xstage: 93 mV at xmnx
-margin xdvcc1.zcopy: 81 mV at xmnzc
-margin xdvcc2.input: 403 mV at xm2
-margin xdvcc2.mirror: 156 mV at xml1
-margin xdvcc2.control: 378 mV at xmfk
-margin xdvcc2.xstage: 92 mV at xmnx
-margin xdvcc2.zcopy: 99 mV at xmnz
-margin xobuf.amp: 462 mV at xm2
+margin xdvcc1.control: 381 mV at xmfk
+margin xdvcc1.xstage: 86 mV at xmnx
+margin xdvcc1.zcopy: 85 mV at xmnzc
+margin xdvcc2.input: 406 mV at xm2
+margin xdvcc2.mirror: 155 mV at xml1
+margin xdvcc2.control: 369 mV at xmfk
+margin xdvcc2.xstage: 91 mV at xmnx
+margin xdvcc2.zcopy: 94 mV at xmnz
+margin xobuf.amp: 461 mV at xm2
 margin xagnd.amp: 579 mV at xm4
 margin xapinv.xloop.xamp.amp: 644 mV at xm6
-sat_margin_mv = 81.1
-conveyor margin lp: 81 mV at xdvcc1.zcopy.xmnzc
-dvcc_margin_mv = 81.1
-margin xdvcc1.input: 443 mV at xm1
+sat_margin_mv = 84.8
+conveyor margin lp: 85 mV at xdvcc1.zcopy.xmnzc
+dvcc_margin_mv = 84.8
+margin xdvcc1.input: 444 mV at xm1
 margin xdvcc1.mirror: 159 mV at xml2
-margin xdvcc1.control: 369 mV at xmfk
-margin xdvcc1.xstage: 110 mV at xmnx
-margin xdvcc1.zcopy: 115 mV at xmnz
-margin xdvcc2.input: 453 mV at xm2
-margin xdvcc2.mirror: 156 mV at xml1
-margin xdvcc2.control: 379 mV at xmfk
+margin xdvcc1.control: 383 mV at xmfk
+margin xdvcc1.xstage: 103 mV at xmnx
+margin xdvcc1.zcopy: 113 mV at xmnz
+margin xdvcc2.input: 458 mV at xm2
+margin xdvcc2.mirror: 155 mV at xml1
+margin xdvcc2.control: 371 mV at xmfk
 margin xdvcc2.xstage: 108 mV at xmnx
-margin xdvcc2.zcopy: 118 mV at xmnz
-margin xobuf.amp: 466 mV at xm2
+margin xdvcc2.zcopy: 114 mV at xmnz
+margin xobuf.amp: 468 mV at xm2
 margin xagnd.amp: 581 mV at xm4
 margin xapinv.xloop.xamp.amp: 641 mV at xm6
-sat_margin_mv = 108.1
-conveyor margin hp: 108 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 108.1
-margin xdvcc1.input: 460 mV at xm3
+sat_margin_mv = 103.3
+conveyor margin hp: 103 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 103.3
+margin xdvcc1.input: 458 mV at xm3
 margin xdvcc1.mirror: 159 mV at xml2
-margin xdvcc1.control: 368 mV at xmfk
-margin xdvcc1.xstage: 104 mV at xmnx
-margin xdvcc1.zcopy: 103 mV at xmnzc
-margin xdvcc2.input: 424 mV at xm2
-margin xdvcc2.mirror: 156 mV at xml1
-margin xdvcc2.control: 378 mV at xmfk
-margin xdvcc2.xstage: 106 mV at xmnx
-margin xdvcc2.zcopy: 116 mV at xmnz
-margin xobuf.amp: 651 mV at xm2
+margin xdvcc1.control: 382 mV at xmfk
+margin xdvcc1.xstage: 95 mV at xmnx
+margin xdvcc1.zcopy: 102 mV at xmnzc
+margin xdvcc2.input: 423 mV at xm2
+margin xdvcc2.mirror: 155 mV at xml1
+margin xdvcc2.control: 370 mV at xmfk
+margin xdvcc2.xstage: 104 mV at xmnx
+margin xdvcc2.zcopy: 110 mV at xmnz
+margin xobuf.amp: 646 mV at xm1
 margin xagnd.amp: 582 mV at xm4
 margin xapinv.xloop.xamp.amp: 641 mV at xm6
-sat_margin_mv = 103.3
-conveyor margin ap: 103 mV at xdvcc1.zcopy.xmnzc
-dvcc_margin_mv = 103.3
-apinv_sink_min_ua = 25.58
+sat_margin_mv = 95.2
+conveyor margin ap: 95 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 95.2
+apinv_sink_min_ua = 25.89
 ss_cold_sample_7:
-tone lp at 1011.4 kHz
-output 797.6 mVpp
-thd_f0_db = -45.40
-tone hp at 1011.4 kHz
-output 779.2 mVpp
-thd_f0_db = -51.92
-tone ap at 1011.4 kHz
-output 435.0 mVpp
-thd_f0_db = -45.65
-margin xdvcc1.input: 420 mV at xm1
+tone lp at 995.6 kHz
+output 806.3 mVpp
+thd_f0_db = -39.16
+tone hp at 995.6 kHz
+output 792.0 mVpp
+thd_f0_db = -43.81
+tone ap at 995.6 kHz
+output 445.7 mVpp
+thd_f0_db = -36.20
+margin xdvcc1.input: 427 mV at xm1
 margin xdvcc1.mirror: 146 mV at xml2
-margin xdvcc1.control: 364 mV at xmfk
-margin xdvcc1.xstage: 79 mV at xmnx
-margin xdvcc1.zcopy: 90 mV at xmnz
-margin xdvcc2.input: 432 mV at xm2
-margin xdvcc2.mirror: 157 mV at xml2
-margin xdvcc2.control: 390 mV at xmfk
-margin xdvcc2.xstage: 89 mV at xmpx
-margin xdvcc2.zcopy: 88 mV at xmpz
-margin xobuf.amp: 451 mV at xm2
+margin xdvcc1.control: 399 mV at xmfk
+margin xdvcc1.xstage: 88 mV at xmnx
+margin xdvcc1.zcopy: 92 mV at xmpz
+margin xdvcc2.input: 415 mV at xm2
+margin xdvcc2.mirror: 161 mV at xml2
+margin xdvcc2.control: 382 mV at xmfk
+margin xdvcc2.xstage: 90 mV at xmnx
+margin xdvcc2.zcopy: 94 mV at xmpz
+margin xobuf.amp: 450 mV at xm2
 margin xagnd.amp: 587 mV at xm4
 margin xapinv.xloop.xamp.amp: 657 mV at xm6
-sat_margin_mv = 78.5
-conveyor margin lp: 79 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 78.5
-margin xdvcc1.input: 430 mV at xm1
+sat_margin_mv = 88.0
+conveyor margin lp: 88 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 88.0
+margin xdvcc1.input: 439 mV at xm1
 margin xdvcc1.mirror: 146 mV at xml2
-margin xdvcc1.control: 366 mV at xmfk
-margin xdvcc1.xstage: 95 mV at xmnx
-margin xdvcc1.zcopy: 106 mV at xmnz
-margin xdvcc2.input: 484 mV at xm2
-margin xdvcc2.mirror: 157 mV at xml2
-margin xdvcc2.control: 391 mV at xmfk
-margin xdvcc2.xstage: 105 mV at xmnx
-margin xdvcc2.zcopy: 115 mV at xmnz
-margin xobuf.amp: 457 mV at xm2
+margin xdvcc1.control: 401 mV at xmfk
+margin xdvcc1.xstage: 105 mV at xmnx
+margin xdvcc1.zcopy: 113 mV at xmnz
+margin xdvcc2.input: 469 mV at xm2
+margin xdvcc2.mirror: 161 mV at xml2
+margin xdvcc2.control: 383 mV at xmfk
+margin xdvcc2.xstage: 108 mV at xmnx
+margin xdvcc2.zcopy: 117 mV at xmnz
+margin xobuf.amp: 458 mV at xm2
 margin xagnd.amp: 588 mV at xm4
 margin xapinv.xloop.xamp.amp: 654 mV at xm6
-sat_margin_mv = 95.4
-conveyor margin hp: 95 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 95.4
-margin xdvcc1.input: 457 mV at xm3
+sat_margin_mv = 104.8
+conveyor margin hp: 105 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 104.8
+margin xdvcc1.input: 459 mV at xm3
 margin xdvcc1.mirror: 146 mV at xml2
-margin xdvcc1.control: 365 mV at xmfk
-margin xdvcc1.xstage: 87 mV at xmnx
-margin xdvcc1.zcopy: 98 mV at xmnz
-margin xdvcc2.input: 455 mV at xm2
-margin xdvcc2.mirror: 157 mV at xml2
-margin xdvcc2.control: 390 mV at xmfk
-margin xdvcc2.xstage: 98 mV at xmnx
-margin xdvcc2.zcopy: 108 mV at xmnz
-margin xobuf.amp: 635 mV at xm2
+margin xdvcc1.control: 400 mV at xmfk
+margin xdvcc1.xstage: 97 mV at xmnx
+margin xdvcc1.zcopy: 105 mV at xmnz
+margin xdvcc2.input: 441 mV at xm2
+margin xdvcc2.mirror: 161 mV at xml2
+margin xdvcc2.control: 383 mV at xmfk
+margin xdvcc2.xstage: 101 mV at xmnx
+margin xdvcc2.zcopy: 111 mV at xmnz
+margin xobuf.amp: 636 mV at xm1
 margin xagnd.amp: 589 mV at xm4
 margin xapinv.xloop.xamp.amp: 654 mV at xm6
-sat_margin_mv = 86.7
-conveyor margin ap: 87 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 86.7
-apinv_sink_min_ua = 28.00
-ss_cold_sample_8:
-tone lp at 999.9 kHz
-output 801.2 mVpp
-thd_f0_db = -50.50
-tone hp at 999.9 kHz
-output 791.5 mVpp
-thd_f0_db = -51.43
-tone ap at 999.9 kHz
-output 425.0 mVpp
-thd_f0_db = -47.72
-margin xdvcc1.input: 388 mV at xmt3
-margin xdvcc1.mirror: 157 mV at xml2
-margin xdvcc1.control: 329 mV at xmfk
-margin xdvcc1.xstage: 99 mV at xmnx
-margin xdvcc1.zcopy: 100 mV at xmnzc
-margin xdvcc2.input: 411 mV at xmt2
-margin xdvcc2.mirror: 163 mV at xml2
-margin xdvcc2.control: 370 mV at xmfk
-margin xdvcc2.xstage: 97 mV at xmnx
-margin xdvcc2.zcopy: 106 mV at xmnz
-margin xobuf.amp: 451 mV at xm2
-margin xagnd.amp: 590 mV at xm4
-margin xapinv.xloop.xamp.amp: 644 mV at xm6
 sat_margin_mv = 96.7
-conveyor margin lp: 97 mV at xdvcc2.xstage.xmnx
+conveyor margin ap: 97 mV at xdvcc1.xstage.xmnx
 dvcc_margin_mv = 96.7
-margin xdvcc1.input: 417 mV at xmt3
+apinv_sink_min_ua = 28.20
+ss_cold_sample_8:
+tone lp at 994.0 kHz
+output 795.3 mVpp
+thd_f0_db = -52.80
+tone hp at 994.0 kHz
+output 779.5 mVpp
+thd_f0_db = -51.26
+tone ap at 994.0 kHz
+output 433.7 mVpp
+thd_f0_db = -45.94
+margin xdvcc1.input: 396 mV at xmt3
 margin xdvcc1.mirror: 157 mV at xml2
-margin xdvcc1.control: 331 mV at xmfk
-margin xdvcc1.xstage: 114 mV at xmnx
-margin xdvcc1.zcopy: 117 mV at xmnz
-margin xdvcc2.input: 439 mV at xmt3
-margin xdvcc2.mirror: 163 mV at xml2
-margin xdvcc2.control: 371 mV at xmfk
-margin xdvcc2.xstage: 112 mV at xmnx
-margin xdvcc2.zcopy: 125 mV at xmnz
-margin xobuf.amp: 458 mV at xm2
+margin xdvcc1.control: 348 mV at xmfk
+margin xdvcc1.xstage: 94 mV at xmnx
+margin xdvcc1.zcopy: 106 mV at xmnz
+margin xdvcc2.input: 415 mV at xmt2
+margin xdvcc2.mirror: 162 mV at xml2
+margin xdvcc2.control: 378 mV at xmfk
+margin xdvcc2.xstage: 103 mV at xmnx
+margin xdvcc2.zcopy: 107 mV at xmnz
+margin xobuf.amp: 444 mV at xm2
+margin xagnd.amp: 589 mV at xm4
+margin xapinv.xloop.xamp.amp: 644 mV at xm6
+sat_margin_mv = 93.8
+conveyor margin lp: 94 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 93.8
+margin xdvcc1.input: 427 mV at xmt3
+margin xdvcc1.mirror: 157 mV at xml2
+margin xdvcc1.control: 350 mV at xmfk
+margin xdvcc1.xstage: 110 mV at xmnx
+margin xdvcc1.zcopy: 121 mV at xmnz
+margin xdvcc2.input: 445 mV at xmt2
+margin xdvcc2.mirror: 162 mV at xml2
+margin xdvcc2.control: 379 mV at xmfk
+margin xdvcc2.xstage: 120 mV at xmnx
+margin xdvcc2.zcopy: 126 mV at xmnz
+margin xobuf.amp: 455 mV at xm2
 margin xagnd.amp: 591 mV at xm4
 margin xapinv.xloop.xamp.amp: 642 mV at xm6
-sat_margin_mv = 112.3
-conveyor margin hp: 112 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 112.3
-margin xdvcc1.input: 408 mV at xmt3
+sat_margin_mv = 109.7
+conveyor margin hp: 110 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 109.7
+margin xdvcc1.input: 411 mV at xmt3
 margin xdvcc1.mirror: 157 mV at xml2
-margin xdvcc1.control: 330 mV at xmfk
-margin xdvcc1.xstage: 109 mV at xmnx
-margin xdvcc1.zcopy: 112 mV at xmnz
-margin xdvcc2.input: 425 mV at xmt3
-margin xdvcc2.mirror: 163 mV at xml2
-margin xdvcc2.control: 370 mV at xmfk
-margin xdvcc2.xstage: 110 mV at xmnx
-margin xdvcc2.zcopy: 123 mV at xmnz
-margin xobuf.amp: 643 mV at xm2
+margin xdvcc1.control: 349 mV at xmfk
+margin xdvcc1.xstage: 102 mV at xmnx
+margin xdvcc1.zcopy: 113 mV at xmnz
+margin xdvcc2.input: 431 mV at xmt3
+margin xdvcc2.mirror: 162 mV at xml2
+margin xdvcc2.control: 378 mV at xmfk
+margin xdvcc2.xstage: 114 mV at xmnx
+margin xdvcc2.zcopy: 121 mV at xmnz
+margin xobuf.amp: 629 mV at xm2
 margin xagnd.amp: 593 mV at xm4
 margin xapinv.xloop.xamp.amp: 642 mV at xm6
-sat_margin_mv = 109.4
-conveyor margin ap: 109 mV at xdvcc1.xstage.xmnx
-dvcc_margin_mv = 109.4
-apinv_sink_min_ua = 29.90
+sat_margin_mv = 101.6
+conveyor margin ap: 102 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 101.6
+apinv_sink_min_ua = 29.63
 ss_cold_sample_9:
-tone lp at 1013.2 kHz
-output 790.1 mVpp
-thd_f0_db = -49.17
-tone hp at 1013.2 kHz
-output 778.5 mVpp
-thd_f0_db = -48.90
-tone ap at 1013.2 kHz
-output 432.8 mVpp
-thd_f0_db = -43.53
-margin xdvcc1.input: 439 mV at xm1
+tone lp at 999.1 kHz
+output 796.7 mVpp
+thd_f0_db = -49.07
+tone hp at 999.1 kHz
+output 788.6 mVpp
+thd_f0_db = -49.80
+tone ap at 999.1 kHz
+output 439.6 mVpp
+thd_f0_db = -43.98
+margin xdvcc1.input: 432 mV at xm1
 margin xdvcc1.mirror: 148 mV at xml2
-margin xdvcc1.control: 367 mV at xmfk
-margin xdvcc1.xstage: 92 mV at xmnx
-margin xdvcc1.zcopy: 100 mV at xmnz
-margin xdvcc2.input: 435 mV at xm3
-margin xdvcc2.mirror: 160 mV at xml2
-margin xdvcc2.control: 381 mV at xmfk
-margin xdvcc2.xstage: 88 mV at xmpx
-margin xdvcc2.zcopy: 95 mV at xmpz
+margin xdvcc1.control: 393 mV at xmfk
+margin xdvcc1.xstage: 87 mV at xmnx
+margin xdvcc1.zcopy: 98 mV at xmpz
+margin xdvcc2.input: 425 mV at xm2
+margin xdvcc2.mirror: 159 mV at xml2
+margin xdvcc2.control: 382 mV at xmfk
+margin xdvcc2.xstage: 85 mV at xmnx
+margin xdvcc2.zcopy: 96 mV at xmnz
 margin xobuf.amp: 460 mV at xm2
 margin xagnd.amp: 586 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
-sat_margin_mv = 87.9
-conveyor margin lp: 88 mV at xdvcc2.xstage.xmpx
-dvcc_margin_mv = 87.9
-margin xdvcc1.input: 451 mV at xm1
+sat_margin_mv = 84.6
+conveyor margin lp: 85 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 84.6
+margin xdvcc1.input: 442 mV at xm1
 margin xdvcc1.mirror: 148 mV at xml2
-margin xdvcc1.control: 368 mV at xmfk
-margin xdvcc1.xstage: 108 mV at xmnx
-margin xdvcc1.zcopy: 116 mV at xmnz
-margin xdvcc2.input: 485 mV at xm2
-margin xdvcc2.mirror: 160 mV at xml2
-margin xdvcc2.control: 382 mV at xmfk
-margin xdvcc2.xstage: 106 mV at xmnx
-margin xdvcc2.zcopy: 121 mV at xmnz
-margin xobuf.amp: 468 mV at xm2
-margin xagnd.amp: 587 mV at xm4
+margin xdvcc1.control: 394 mV at xmfk
+margin xdvcc1.xstage: 103 mV at xmnx
+margin xdvcc1.zcopy: 113 mV at xmnz
+margin xdvcc2.input: 474 mV at xm2
+margin xdvcc2.mirror: 159 mV at xml2
+margin xdvcc2.control: 384 mV at xmfk
+margin xdvcc2.xstage: 101 mV at xmnx
+margin xdvcc2.zcopy: 116 mV at xmnz
+margin xobuf.amp: 467 mV at xm2
+margin xagnd.amp: 588 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
-sat_margin_mv = 106.4
-conveyor margin hp: 106 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 106.4
-margin xdvcc1.input: 466 mV at xm3
+sat_margin_mv = 101.3
+conveyor margin hp: 101 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 101.3
+margin xdvcc1.input: 463 mV at xm3
 margin xdvcc1.mirror: 148 mV at xml2
-margin xdvcc1.control: 367 mV at xmfk
-margin xdvcc1.xstage: 100 mV at xmnx
-margin xdvcc1.zcopy: 108 mV at xmnz
-margin xdvcc2.input: 460 mV at xm3
-margin xdvcc2.mirror: 160 mV at xml2
-margin xdvcc2.control: 381 mV at xmfk
-margin xdvcc2.xstage: 98 mV at xmnx
-margin xdvcc2.zcopy: 113 mV at xmnz
+margin xdvcc1.control: 394 mV at xmfk
+margin xdvcc1.xstage: 96 mV at xmnx
+margin xdvcc1.zcopy: 106 mV at xmnz
+margin xdvcc2.input: 452 mV at xm2
+margin xdvcc2.mirror: 159 mV at xml2
+margin xdvcc2.control: 383 mV at xmfk
+margin xdvcc2.xstage: 94 mV at xmnx
+margin xdvcc2.zcopy: 109 mV at xmnz
 margin xobuf.amp: 643 mV at xm1
 margin xagnd.amp: 589 mV at xm4
 margin xapinv.xloop.xamp.amp: 658 mV at xm4
-sat_margin_mv = 98.1
-conveyor margin ap: 98 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 98.1
-apinv_sink_min_ua = 23.25
+sat_margin_mv = 93.8
+conveyor margin ap: 94 mV at xdvcc2.xstage.xmnx
+dvcc_margin_mv = 93.8
+apinv_sink_min_ua = 23.27
 ss_cold_sample_10:
-tone lp at 1001.2 kHz
-output 790.1 mVpp
-thd_f0_db = -46.42
-tone hp at 1001.2 kHz
-output 785.9 mVpp
-thd_f0_db = -50.61
-tone ap at 1001.2 kHz
-output 431.4 mVpp
-thd_f0_db = -46.01
-margin xdvcc1.input: 440 mV at xm1
-margin xdvcc1.mirror: 148 mV at xml2
-margin xdvcc1.control: 382 mV at xmfk
-margin xdvcc1.xstage: 86 mV at xmpx
-margin xdvcc1.zcopy: 93 mV at xmpz
-margin xdvcc2.input: 434 mV at xm2
-margin xdvcc2.mirror: 151 mV at xml1
-margin xdvcc2.control: 382 mV at xmfk
-margin xdvcc2.xstage: 84 mV at xmpx
-margin xdvcc2.zcopy: 87 mV at xmpz
-margin xobuf.amp: 463 mV at xm2
+tone lp at 1011.3 kHz
+output 803.2 mVpp
+thd_f0_db = -50.83
+tone hp at 1011.3 kHz
+output 791.3 mVpp
+thd_f0_db = -51.90
+tone ap at 1011.3 kHz
+output 446.1 mVpp
+thd_f0_db = -47.53
+margin xdvcc1.input: 418 mV at xm1
+margin xdvcc1.mirror: 147 mV at xml2
+margin xdvcc1.control: 385 mV at xmfk
+margin xdvcc1.xstage: 82 mV at xmpx
+margin xdvcc1.zcopy: 84 mV at xmpz
+margin xdvcc2.input: 423 mV at xm3
+margin xdvcc2.mirror: 155 mV at xml2
+margin xdvcc2.control: 383 mV at xmfk
+margin xdvcc2.xstage: 87 mV at xmnx
+margin xdvcc2.zcopy: 93 mV at xmnz
+margin xobuf.amp: 446 mV at xm2
 margin xagnd.amp: 570 mV at xm4
 margin xapinv.xloop.xamp.amp: 659 mV at xm6
-sat_margin_mv = 83.8
-conveyor margin lp: 84 mV at xdvcc2.xstage.xmpx
-dvcc_margin_mv = 83.8
-margin xdvcc1.input: 446 mV at xm1
+sat_margin_mv = 81.9
+conveyor margin lp: 82 mV at xdvcc1.xstage.xmpx
+dvcc_margin_mv = 81.9
+margin xdvcc1.input: 428 mV at xm1
 margin xdvcc1.mirror: 148 mV at xml2
-margin xdvcc1.control: 383 mV at xmfk
-margin xdvcc1.xstage: 113 mV at xmnx
-margin xdvcc1.zcopy: 113 mV at xmnz
-margin xdvcc2.input: 482 mV at xm2
-margin xdvcc2.mirror: 151 mV at xml1
+margin xdvcc1.control: 386 mV at xmfk
+margin xdvcc1.xstage: 103 mV at xmnx
+margin xdvcc1.zcopy: 112 mV at xmnz
+margin xdvcc2.input: 471 mV at xm3
+margin xdvcc2.mirror: 155 mV at xml2
 margin xdvcc2.control: 384 mV at xmfk
 margin xdvcc2.xstage: 103 mV at xmnx
 margin xdvcc2.zcopy: 112 mV at xmnz
-margin xobuf.amp: 465 mV at xm2
+margin xobuf.amp: 453 mV at xm2
 margin xagnd.amp: 572 mV at xm4
 margin xapinv.xloop.xamp.amp: 654 mV at xm6
-sat_margin_mv = 103.0
+sat_margin_mv = 102.5
 conveyor margin hp: 103 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 103.0
-margin xdvcc1.input: 472 mV at xm3
-margin xdvcc1.mirror: 148 mV at xml2
-margin xdvcc1.control: 383 mV at xmfk
-margin xdvcc1.xstage: 106 mV at xmnx
-margin xdvcc1.zcopy: 107 mV at xmnz
-margin xdvcc2.input: 459 mV at xm2
-margin xdvcc2.mirror: 151 mV at xml1
+dvcc_margin_mv = 102.5
+margin xdvcc1.input: 458 mV at xm3
+margin xdvcc1.mirror: 147 mV at xml2
+margin xdvcc1.control: 385 mV at xmfk
+margin xdvcc1.xstage: 95 mV at xmnx
+margin xdvcc1.zcopy: 103 mV at xmpz
+margin xdvcc2.input: 448 mV at xm3
+margin xdvcc2.mirror: 155 mV at xml2
 margin xdvcc2.control: 383 mV at xmfk
-margin xdvcc2.xstage: 98 mV at xmnx
-margin xdvcc2.zcopy: 107 mV at xmnz
-margin xobuf.amp: 646 mV at xm2
-margin xagnd.amp: 574 mV at xm4
+margin xdvcc2.xstage: 95 mV at xmnx
+margin xdvcc2.zcopy: 105 mV at xmnz
+margin xobuf.amp: 629 mV at xm2
+margin xagnd.amp: 573 mV at xm4
 margin xapinv.xloop.xamp.amp: 655 mV at xm6
-sat_margin_mv = 97.7
-conveyor margin ap: 98 mV at xdvcc2.xstage.xmnx
-dvcc_margin_mv = 97.7
-apinv_sink_min_ua = 28.03
+sat_margin_mv = 94.9
+conveyor margin ap: 95 mV at xdvcc1.xstage.xmnx
+dvcc_margin_mv = 94.9
+apinv_sink_min_ua = 28.10
 ```

@@ -10,53 +10,53 @@ while f0 and Q are read at 3.0, 3.3 and 3.6 V, against limits of 980 to 1020 kHz
 
 | corner | kind | dice | untrimmed f0 (kHz) | F code | Q code | trimmed f0 (kHz) | Q | failed |
 |---|---|---|---|---|---|---|---|---|
-| tt | nominal | 1 | 977.9 | 14 | 14 | 991.4 to 995.7 | 1.987 to 1.988 | 0 |
-| tt | mismatch | 30 | 960.9 to 981.9 | 13 to 14 | 13 to 14 | 989.7 to 1009.7 | 1.983 to 2.016 | 0 |
-| ss_cold | nominal | 1 | 819.2 | 4 | 2 | 991.9 to 1000.1 | 1.982 to 1.982 | 0 |
-| ff_hot | nominal | 1 | 1187.5 | 27 | 30 | 993.5 to 994.7 | 2.002 to 2.003 | 0 |
+| tt | nominal | 1 | 978.2 | 14 | 14 | 991.7 to 996.0 | 1.992 to 1.993 | 0 |
+| tt | mismatch | 30 | 961.4 to 981.3 | 13 to 14 | 13 to 14 | 990.4 to 1009.9 | 1.984 to 2.015 | 0 |
+| ss_cold | nominal | 1 | 819.4 | 4 | 2 | 992.1 to 1000.2 | 2.001 to 2.002 | 0 |
+| ff_hot | nominal | 1 | 1187.9 | 27 | 30 | 993.8 to 995.0 | 1.995 to 1.996 | 0 |
 
-Over the 30 mismatch samples that gave a value, the untrimmed f0 has a mean of 971.5 kHz and a sigma of 5.03 kHz (0.52 %).
+Over the 30 mismatch samples that gave a value, the untrimmed f0 has a mean of 972.3 kHz and a sigma of 4.94 kHz (0.51 %).
 
-The trimmed f0 lies farthest from 1000 kHz at 989.742 kHz (tt sample 30, 3.0 V).
-The trimmed Q lies farthest from 2 at 1.9816 (ss_cold, 3.0 V).
+The trimmed f0 lies farthest from 1000 kHz at 1009.881 kHz (tt sample 26, 3.6 V).
+The trimmed Q lies farthest from 2 at 1.9841 (tt sample 7, 3.6 V).
 
 ## Dice
 
 | die | untrimmed f0 (kHz) | F code | Q code | f0 at 3.0 / 3.3 / 3.6 V (kHz) | Q at 3.0 / 3.3 / 3.6 V | all-pass flatness (dB) | conveyor margin (mV) | sweeps | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 977.9 | 14 | 14 | 991.4 / 994.0 / 995.7 | 1.987 / 1.988 / 1.988 | 0.32 | 78 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27` |
-| tt sample 1 | 973.9 | 13 | 13 | 1003.4 / 1006.3 / 1008.3 | 1.996 / 1.997 / 1.997 | 0.36 | 75 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_1` |
-| tt sample 2 | 972.5 | 13 | 13 | 1002.4 / 1005.0 / 1006.8 | 1.997 / 1.998 / 1.998 | 0.37 | 64 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_2` |
-| tt sample 3 | 969.1 | 13 | 13 | 999.0 / 1001.7 / 1003.4 | 1.986 / 1.986 / 1.987 | 0.29 | 79 (lp, xdvcc1.zcopy.xmnzc) | 24 | `tt/tt_temp_27_sample_3` |
-| tt sample 4 | 972.9 | 13 | 13 | 1003.0 / 1005.6 / 1007.3 | 1.991 / 1.992 / 1.992 | 0.31 | 78 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_4` |
-| tt sample 5 | 967.2 | 13 | 13 | 996.5 / 999.7 / 1001.9 | 1.986 / 1.987 / 1.988 | 0.35 | 69 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_5` |
-| tt sample 6 | 966.1 | 13 | 13 | 995.5 / 998.5 / 1000.5 | 1.983 / 1.985 / 1.986 | 0.35 | 73 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_6` |
-| tt sample 7 | 971.1 | 13 | 13 | 1000.7 / 1003.4 / 1005.1 | 1.993 / 1.994 / 1.994 | 0.36 | 67 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_7` |
-| tt sample 8 | 978.5 | 14 | 14 | 992.1 / 994.6 / 996.2 | 1.992 / 1.993 / 1.994 | 0.31 | 83 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_8` |
-| tt sample 9 | 978.8 | 14 | 14 | 992.8 / 994.9 / 996.3 | 1.998 / 1.998 / 1.998 | 0.33 | 76 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_9` |
-| tt sample 10 | 967.6 | 13 | 13 | 997.4 / 999.9 / 1001.5 | 1.991 / 1.991 / 1.991 | 0.37 | 72 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_10` |
-| tt sample 11 | 965.7 | 13 | 14 | 995.1 / 998.0 / 1000.0 | 2.013 / 2.015 / 2.016 | 0.34 | 72 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_11` |
-| tt sample 12 | 976.4 | 14 | 14 | 990.4 / 992.5 / 993.8 | 1.999 / 1.999 / 1.998 | 0.35 | 76 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_12` |
-| tt sample 13 | 972.4 | 13 | 13 | 1002.0 / 1004.9 / 1006.8 | 1.992 / 1.993 / 1.994 | 0.33 | 66 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_13` |
-| tt sample 14 | 971.9 | 13 | 13 | 1001.9 / 1004.6 / 1006.4 | 1.991 / 1.992 / 1.992 | 0.33 | 76 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_14` |
-| tt sample 15 | 975.6 | 13 | 13 | 1005.7 / 1008.2 / 1009.7 | 2.002 / 2.002 / 2.002 | 0.35 | 74 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_15` |
-| tt sample 16 | 971.4 | 13 | 13 | 1001.5 / 1004.1 / 1005.8 | 1.990 / 1.991 / 1.991 | 0.32 | 73 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_16` |
-| tt sample 17 | 972.3 | 13 | 13 | 1002.2 / 1004.9 / 1006.7 | 1.992 / 1.993 / 1.994 | 0.33 | 75 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_17` |
-| tt sample 18 | 960.9 | 13 | 14 | 990.3 / 993.4 / 995.5 | 1.998 / 2.001 / 2.002 | 0.31 | 72 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_18` |
-| tt sample 19 | 966.3 | 13 | 14 | 995.8 / 998.8 / 1000.8 | 2.010 / 2.012 / 2.013 | 0.31 | 80 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_19` |
-| tt sample 20 | 971.5 | 13 | 13 | 1001.5 / 1004.1 / 1005.9 | 1.993 / 1.993 / 1.994 | 0.35 | 73 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_20` |
-| tt sample 21 | 981.9 | 14 | 14 | 995.7 / 998.1 / 999.7 | 2.009 / 2.009 / 2.009 | 0.32 | 80 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_21` |
-| tt sample 22 | 978.3 | 14 | 14 | 992.1 / 994.3 / 995.7 | 1.997 / 1.997 / 1.997 | 0.28 | 72 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_22` |
-| tt sample 23 | 966.1 | 13 | 14 | 996.2 / 998.7 / 1000.3 | 2.010 / 2.011 / 2.012 | 0.30 | 74 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_23` |
-| tt sample 24 | 967.6 | 13 | 14 | 997.3 / 1000.2 / 1002.1 | 2.013 / 2.015 / 2.016 | 0.33 | 74 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_24` |
-| tt sample 25 | 962.9 | 13 | 14 | 992.2 / 995.0 / 996.9 | 2.007 / 2.008 / 2.009 | 0.36 | 74 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_25` |
-| tt sample 26 | 974.4 | 13 | 13 | 1004.1 / 1007.3 / 1009.5 | 2.000 / 2.002 / 2.003 | 0.37 | 78 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_26` |
-| tt sample 27 | 974.6 | 13 | 13 | 1005.0 / 1007.4 / 1008.8 | 2.003 / 2.003 / 2.003 | 0.36 | 76 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_27` |
-| tt sample 28 | 966.8 | 13 | 13 | 996.2 / 999.4 / 1001.7 | 1.994 / 1.995 / 1.996 | 0.40 | 75 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_28` |
-| tt sample 29 | 973.5 | 13 | 13 | 1003.5 / 1006.3 / 1008.0 | 1.990 / 1.991 / 1.992 | 0.30 | 69 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_29` |
-| tt sample 30 | 976.0 | 14 | 14 | 989.7 / 992.2 / 993.9 | 1.991 / 1.992 / 1.992 | 0.33 | 79 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_30` |
-| ss_cold | 819.2 | 4 | 2 | 991.9 / 996.9 / 1000.1 | 1.982 / 1.982 / 1.982 | 0.70 | 59 (lp, xdvcc2.xstage.xmnx) | 25 | `corners/ss_cold_temp_27` |
-| ff_hot | 1187.5 | 27 | 30 | 993.5 / 994.2 / 994.7 | 2.002 / 2.003 / 2.003 | 0.47 | 93 (lp, xdvcc1.zcopy.xmnzc) | 25 | `corners/ff_hot_temp_27` |
+| tt | 978.2 | 14 | 14 | 991.7 / 994.3 / 996.0 | 1.992 / 1.993 / 1.993 | 0.34 | 78 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27` |
+| tt sample 1 | 979.8 | 14 | 14 | 994.1 / 996.2 / 997.4 | 2.005 / 2.005 / 2.004 | 0.34 | 70 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_1` |
+| tt sample 2 | 981.3 | 14 | 14 | 995.7 / 997.6 / 998.6 | 2.014 / 2.013 / 2.012 | 0.36 | 73 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_2` |
+| tt sample 3 | 975.1 | 13 | 13 | 1005.2 / 1007.7 / 1009.3 | 2.000 / 2.001 / 2.001 | 0.30 | 73 (lp, xdvcc1.zcopy.xmnzc) | 25 | `tt/tt_temp_27_sample_3` |
+| tt sample 4 | 970.5 | 13 | 13 | 1000.6 / 1003.2 / 1004.8 | 1.990 / 1.991 / 1.992 | 0.33 | 80 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_4` |
+| tt sample 5 | 961.4 | 13 | 14 | 990.4 / 993.6 / 995.9 | 2.010 / 2.013 / 2.014 | 0.37 | 71 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_5` |
+| tt sample 6 | 975.0 | 13 | 13 | 1005.1 / 1007.6 / 1009.0 | 2.000 / 2.001 / 2.001 | 0.35 | 64 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_6` |
+| tt sample 7 | 980.6 | 14 | 13 | 994.5 / 996.8 / 998.4 | 1.985 / 1.985 / 1.984 | 0.38 | 65 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_7` |
+| tt sample 8 | 966.5 | 13 | 14 | 995.7 / 998.8 / 1000.9 | 2.009 / 2.011 / 2.012 | 0.34 | 76 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_8` |
+| tt sample 9 | 975.7 | 13 | 13 | 1005.5 / 1008.2 / 1009.9 | 2.002 / 2.003 / 2.003 | 0.38 | 70 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_9` |
+| tt sample 10 | 969.6 | 13 | 13 | 999.6 / 1002.1 / 1003.7 | 1.999 / 1.999 / 1.998 | 0.38 | 70 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_10` |
+| tt sample 11 | 968.2 | 13 | 13 | 997.7 / 1000.8 / 1002.9 | 1.989 / 1.991 / 1.992 | 0.36 | 63 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_11` |
+| tt sample 12 | 973.8 | 13 | 13 | 1003.4 / 1006.4 / 1008.4 | 2.006 / 2.007 / 2.008 | 0.40 | 75 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_12` |
+| tt sample 13 | 965.3 | 13 | 13 | 994.6 / 997.7 / 999.9 | 1.987 / 1.989 / 1.990 | 0.37 | 63 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_13` |
+| tt sample 14 | 971.1 | 13 | 13 | 1001.0 / 1003.5 / 1005.2 | 1.994 / 1.995 / 1.995 | 0.35 | 77 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_14` |
+| tt sample 15 | 973.6 | 13 | 13 | 1003.2 / 1006.0 / 1007.8 | 2.005 / 2.006 / 2.006 | 0.38 | 71 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_15` |
+| tt sample 16 | 978.5 | 14 | 14 | 992.2 / 994.6 / 996.1 | 2.001 / 2.002 / 2.002 | 0.31 | 65 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_16` |
+| tt sample 17 | 975.0 | 13 | 13 | 1005.1 / 1007.5 / 1009.1 | 1.998 / 1.999 / 1.999 | 0.34 | 76 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_17` |
+| tt sample 18 | 967.0 | 13 | 13 | 996.5 / 999.5 / 1001.4 | 1.985 / 1.987 / 1.987 | 0.34 | 72 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_18` |
+| tt sample 19 | 977.4 | 14 | 14 | 991.4 / 993.5 / 994.9 | 1.997 / 1.998 / 1.997 | 0.30 | 80 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_19` |
+| tt sample 20 | 968.2 | 13 | 13 | 997.8 / 1000.6 / 1002.5 | 1.996 / 1.996 / 1.997 | 0.39 | 76 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_20` |
+| tt sample 21 | 978.0 | 14 | 14 | 991.8 / 994.2 / 995.7 | 2.004 / 2.004 / 2.004 | 0.33 | 77 (lp, xdvcc1.zcopy.xmnzc) | 24 | `tt/tt_temp_27_sample_21` |
+| tt sample 22 | 969.1 | 13 | 13 | 998.5 / 1001.4 / 1003.4 | 1.992 / 1.993 / 1.994 | 0.33 | 75 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_22` |
+| tt sample 23 | 967.4 | 13 | 13 | 996.7 / 999.9 / 1002.2 | 1.988 / 1.990 / 1.991 | 0.34 | 79 (lp, xdvcc1.zcopy.xmnzc) | 25 | `tt/tt_temp_27_sample_23` |
+| tt sample 24 | 973.2 | 13 | 13 | 1003.3 / 1006.1 / 1007.9 | 2.000 / 2.001 / 2.002 | 0.36 | 73 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_24` |
+| tt sample 25 | 968.1 | 13 | 13 | 997.9 / 1000.8 / 1002.8 | 1.993 / 1.995 / 1.995 | 0.39 | 72 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_25` |
+| tt sample 26 | 975.7 | 13 | 13 | 1005.7 / 1008.3 / 1009.9 | 2.008 / 2.008 / 2.008 | 0.39 | 72 (lp, xdvcc1.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_26` |
+| tt sample 27 | 974.0 | 13 | 13 | 1004.0 / 1006.3 / 1007.7 | 2.004 / 2.004 / 2.004 | 0.37 | 67 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_27` |
+| tt sample 28 | 971.1 | 13 | 13 | 1000.5 / 1003.6 / 1005.7 | 2.007 / 2.008 / 2.009 | 0.42 | 71 (lp, xdvcc2.xstage.xmnx) | 25 | `tt/tt_temp_27_sample_28` |
+| tt sample 29 | 968.1 | 13 | 14 | 998.1 / 1000.7 / 1002.3 | 2.014 / 2.015 / 2.015 | 0.30 | 66 (lp, xdvcc2.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_29` |
+| tt sample 30 | 970.3 | 13 | 13 | 999.9 / 1002.7 / 1004.6 | 1.992 / 1.994 / 1.994 | 0.38 | 76 (lp, xdvcc1.xstage.xmnx) | 24 | `tt/tt_temp_27_sample_30` |
+| ss_cold | 819.4 | 4 | 2 | 992.1 / 997.1 / 1000.2 | 2.001 / 2.002 / 2.001 | 0.82 | 57 (lp, xdvcc2.xstage.xmnx) | 25 | `corners/ss_cold_temp_27` |
+| ff_hot | 1187.9 | 27 | 30 | 993.8 / 994.5 / 995.0 | 1.995 / 1.996 / 1.996 | 0.52 | 94 (lp, xdvcc1.zcopy.xmnzc) | 26 | `corners/ff_hot_temp_27` |
 
 ## Failures
 

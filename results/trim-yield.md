@@ -24,11 +24,11 @@ sigma 0.2%, an assumed figure that was not extracted from the kit.
 
 | figure | min | mean | max | sigma |
 |---|---|---|---|---|
-| untrimmed f0 at codes 15/15 (kHz) | 872.56 | 997.83 | 1150.36 | 48.446 |
-| trimmed f0 (kHz) | 991.21 | 1000.19 | 1008.08 | 4.744 |
+| untrimmed f0 at codes 15/15 (kHz) | 873.38 | 998.23 | 1148.96 | 48.400 |
+| trimmed f0 (kHz) | 991.10 | 1000.37 | 1008.84 | 4.705 |
 | trimmed band-pass Q | 1.98 | 2.00 | 2.02 | 0.009 |
 | F code | 7 | 14.9 | 24 | 3.02 |
-| Q code | 6 | 13.9 | 23 | 3.09 |
+| Q code | 6 | 13.8 | 23 | 3.08 |
 
 Spare codes at the ends: F code 7 below the lowest die and 7 above the highest, Q code 6 below and 8 above.
 
@@ -37,8 +37,8 @@ both passives 10% high, and die 0 at the ff end with both 10% low, each without 
 
 | die | untrimmed f0 (kHz) | F code | Q code | trimmed f0 (kHz) | Q |
 |---|---|---|---|---|---|
-| -1 | 824.05 | 4 | 2 | 1002.29 | 1.990 |
-| 0 | 1230.59 | 29 | 29 | 1003.46 | 2.002 |
+| -1 | 824.21 | 4 | 2 | 1002.60 | 2.001 |
+| 0 | 1231.10 | 29 | 29 | 1003.74 | 1.999 |
 
 ## Dice that failed to trim
 
