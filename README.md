@@ -224,9 +224,10 @@ make check
 `make check` netlists the xschem leaves, draws the core with Magic, compiles the model, runs
 the unit tests and layout/rules.py, and then runs `signoff run`, whole, on every
 configuration in signoff/ (gunbiq, dvcc, cfilt and rbank_f0). CI (.ci/run) installs what it uses, runs `make check`
-and `make blocks`, and prints signoff/pending. On a fresh clone with an empty HOME it took
-1429 s on this 8-core machine, of which the macro's rows took 1317 s and its planted faults
-47 s, and gave the same row figures as the table above. Run the long targets (trim-sweep, trim-yield,
+and `make blocks`, prints signoff/pending, and ends with the CPU time of the whole run (user
+and sys). On a fresh clone with an empty HOME it took 1244 s on this 8-core machine and
+142.4 CPU-minutes, of which the macro's rows took 1117 s and its planted faults 59 s, and it
+gave the same row figures as the table above. Run the long targets (trim-sweep, trim-yield,
 datasheet, crossings) on their own, not beside `make check`.
 
 Other targets:
