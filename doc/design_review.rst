@@ -446,3 +446,24 @@ extraction unless a line says schematic.
        ff_hot.
      - XCC 220 fF, XRC 25 kohm, no XCX.
      - Row follower_overshoot (step bench, make check): 0 % at every corner.
+
+Review of the datasheet
+-----------------------
+
+DS1 was found by reading the datasheet against the netlists and the benches' output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, with its result
+   * - DS1
+     - moderate
+     - The datasheet called the low-pass input load a gate and gave the Q step and shape
+       error without conditions.
+     - Datasheet states the 29.9 kohm load in every mode and both conditions.
+     - rbank bench: R1 step 1.27 to 2.08 %.

@@ -149,6 +149,7 @@ bank, schematic bias, AGND buffer and control). The dvcc bench takes IB from the
 | dvcc | rail rejection to X at 100 kHz | 56 dB | 74.4 dB | ff_hot |
 | dvcc | input noise at 100 kHz | 40 nV/rtHz | 70.9 nV/rtHz, missed | ff_hot |
 | rbank | code step, R2/R3 bank | 0.8 to 2.4 % | 1.30 to 2.18 % | |
+| rbank | code step, R1 bank (schematic) | 0.8 to 2.4 % | 1.27 to 2.08 % | |
 | rbank | switch share of the segment | 0.1 | 0.051 | ff_hot |
 | agnd | quiescent current | 150 uA | 208.6 uA, missed | ff_hot |
 | agnd | output impedance to 2 MHz | 30 ohm | 24.6 ohm | ss_cold |

@@ -72,8 +72,16 @@ pairs and a class-AB X stage whose Z copy shares both gates, so Z carries the X 
 | all-pass | 1 | 1 | 1 | 1 | VS1, -VIN on VS2, VS3 | (s^2 - (w0/Q) s + w0^2) / D(s) |
 
 Here D(s) = s^2 + (w0/Q) s + w0^2. An open mode pin reads low, so an unconnected macro
-mutes. The input load is a gate in low-pass, C1 in high-pass and band-stop, R1 in
-band-pass, and C1 with the all-pass inverter's input resistor in all-pass.
+mutes.
+
+VIN drives the all-pass inverter's input resistor in every mode, mute included, because the
+inverter is wired to VIN and biased at all times. That resistor is ten 2.99 kohm rppd units,
+29.9 kohm typical, into the inverter's virtual ground at AGND; the kit's bcs and wcs rppd
+sheet resistances lie 10 % either side of typical. The mode adds a gate in low-pass (DVCC1
+Y2), C1 in parallel in high-pass and band-stop, R1 in band-pass, and C1 and a gate in
+all-pass. Every bench of this datasheet that drives VIN does so from the 50 ohm source of the
+operating conditions; a 10 kohm source would lose about a quarter of the signal in every
+mode.
 
 ## Logic
 
@@ -91,8 +99,9 @@ laws are
 
 - R2 = R3 = Ru (43 + F + 0.047 (31 - F)), 15.9 kohm at F = 15, so each step of F lowers
   f0 by 1.29 to 2.09 % at every corner (fcode bench, make datasheet, extracted core),
-- R1 = Ru (90 + 2 Q + 0.094 (31 - Q)), 32.8 kohm at Q = 15, so the bandwidth falls and
-  the band-pass Q rises by about 1.7 % for each step of Q.
+- R1 = Ru (90 + 2 Q + 0.094 (31 - Q)), 32.8 kohm at Q = 15, so each step of Q raises R1
+  by 1.27 to 2.08 % over all codes and the three corners, by less as the code rises
+  (rbank bench, make blocks, schematic R1 bank), and narrows the band-pass bandwidth.
 
 Trim each die at 3.3 V and 27 C:
 
@@ -157,7 +166,7 @@ the run of the datasheet's benches at the same corners.
 | current of the pin pull-downs | every mode and trim pin high | 10.8 | 11.9 | 13.2 | uA | extracted core | idd bench, make datasheet |
 | input range | THD at f0 as above | | 400 | | mVpp | extracted core | thd bench, make check |
 | output swing | low-pass tone at f0, 400 mVpp in | | 800 | | mVpp | extracted core | thd bench, make check |
-| response shape error | each mode against the ideal biquad at 0.2, 0.5, 2 and 5 f0 | | 0.53 | 0.58 | dB | extracted core | function bench, make check |
+| response shape error | each mode at codes 15/15 against the ideal biquad of the measured f0 and Q = 2, at 0.2, 0.5, 2 and 5 f0 | | 0.53 | 0.58 | dB | extracted core | function bench, make check |
 | all-pass flatness to 2 MHz (stretch, at most 0.5 dB) | from the 1 kHz gain, codes 15/15 | 0.29 | 0.32 | 0.32 | dB | extracted core | function bench, make check |
 | all-pass flatness to 2 MHz | the same at the trimmed codes | 0.34 | 0.34 | 0.82 | dB | extracted core | trim bench, make check |
 | output buffer phase margin | follower into 5 pF | 66.8 | 70.9 | 74.7 | deg | schematic | loop bench, make check |
@@ -174,6 +183,10 @@ project's own row holds it under 1.2 mA at every corner (1.010 mA at ff_hot, whe
 block draws more). An all-pass tone of 400 mVpp at the trimmed f0 at ss_cold leaves at
 least 25.2 uA in the inverter's output sink and gives -51.7 dB THD (fullscale bench,
 `signoff sim crossings/crossings.toml fullscale --corner ss_cold`, extracted core).
+
+The response shape error is scored at codes 15/15. At the codes that the trim finds, the
+band-pass error is larger at ff_hot (F 27, Q 30), where the band-pass gain at f0 is lower;
+no bench of make check scores the shape at the trimmed codes.
 
 ## Typical performance curves
 
