@@ -2,12 +2,13 @@ Gunbiq follower steps: each DVCC+ X and the AGND buffer
 .include cells/apinv.spice
 .include cells/rbank_q.spice
 
-* fcode and qcode are the trimmed codes of the corner, set by benches/step_bench.py
+* fcode and qcode, the trimmed codes of the corner, and the instant of each step (at_*) are
+* set by benches/step_bench.py
 .param step_y=0.02 step_vcm=0.02
 
-* Rail, host reference with its step at 1.5 us
+* Rail, host reference with its step
 vsup vdda 0 {vdd}
-vvcm vcm_src 0 pulse({vcm} {vcm+step_vcm} 1.5u 1n 1n 10u)
+vvcm vcm_src 0 pulse({vcm} {vcm+step_vcm} {at_vcm} 1n 1n 10u)
 rvcm vcm_src vcm 50
 
 * Trim code pins, one bit each
@@ -39,16 +40,16 @@ xobuf agnd out_ob out_ob ib_ob vdda 0 opamp
 cob out_ob 0 5p
 xapinv agnd agnd out_ap ib_ap vdda 0 apinv
 
-* Each conveyor's Y1, then its Y2, stepped alone through 50 ohm with 1 ns edges, 0.3 us apart
+* Each conveyor's Y1, then its Y2, stepped alone through 50 ohm with 1 ns edges
 * In the macro the signal enters each conveyor at Y2 (VS3 in low-pass, N2 always), and
 * that path runs through the mirror, so the Y2 step is the one that shows the X loop.
-vy1a y1a_src 0 pulse({vcm} {vcm+step_y} 0.3u 1n 1n 10u)
+vy1a y1a_src 0 pulse({vcm} {vcm+step_y} {at_y1a} 1n 1n 10u)
 ry1a y1a_src y1a 50
-vy2a y2a_src 0 pulse({vcm} {vcm+step_y} 0.6u 1n 1n 10u)
+vy2a y2a_src 0 pulse({vcm} {vcm+step_y} {at_y2a} 1n 1n 10u)
 ry2a y2a_src y2a 50
-vy1b y1b_src 0 pulse({vcm} {vcm+step_y} 0.9u 1n 1n 10u)
+vy1b y1b_src 0 pulse({vcm} {vcm+step_y} {at_y1b} 1n 1n 10u)
 ry1b y1b_src y1b 50
-vy2b y2b_src 0 pulse({vcm} {vcm+step_y} 1.2u 1n 1n 10u)
+vy2b y2b_src 0 pulse({vcm} {vcm+step_y} {at_y2b} 1n 1n 10u)
 ry2b y2b_src y2b 50
 
 * DVCC1 as placed: X on R2 and its wire, Z on C2

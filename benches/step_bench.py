@@ -21,10 +21,11 @@ from model.params import run_bench  # noqa: E402
 TRIMMED_CODES = {("typ", "typ"): (14, 14), ("wcs", "wcs"): (4, 2), ("bcs", "bcs"): (27, 30)}
 PASSIVES = re.compile(r"corner(RES|CAP)\.lib\s+(?:res|cap)_(\w+)", re.IGNORECASE)
 
-# conveyor, input and window of each step of benches/step.sp, then the VCM step
-CONVEYOR_STEPS = (("dvcc1", "Y1", 0.3e-6, 0.6e-6), ("dvcc1", "Y2", 0.6e-6, 0.9e-6),
-                  ("dvcc2", "Y1", 0.9e-6, 1.2e-6), ("dvcc2", "Y2", 1.2e-6, 1.5e-6))
-VCM_AT, END = 1.5e-6, 2.0e-6
+# Each step of benches/step.sp in order: the follower and its step, the trace read, the source
+# stepped and its instant. A step is read until the next one starts, the last until the end.
+STEPS = (("dvcc1 X, Y1 step", "x1", "y1a", 0.3e-6), ("dvcc1 X, Y2 step", "x1", "y2a", 0.6e-6),
+         ("dvcc2 X, Y1 step", "x2", "y1b", 0.9e-6), ("dvcc2 X, Y2 step", "x2", "y2b", 1.2e-6),
+         ("agnd, VCM step", "agnd", "vcm", 1.5e-6))
 
 
 def passives(header):
@@ -46,20 +47,19 @@ def main():
 
     # Run the deck with the banks at the trimmed codes
     run_dir = Path(os.environ["SIGNOFF_DIR"])
+    instants = {f"at_{source}": at for *_, source, at in STEPS}
     run_bench(ROOT / "benches" / "step.sp", run_dir, header, os.environ["SIGNOFF_NETLIST"], "step",
-              {"fcode": fcode, "qcode": qcode})
+              {"fcode": fcode, "qcode": qcode, **instants})
     t, (x1, x2, agnd) = read_tran(run_dir / "step.txt", 3)
 
     # Overshoot of each conveyor's X against AGND, the voltage across its bank, since the
-    # X and Z currents of a step also move AGND, which is the conveyor's REF
-    across = {"dvcc1": x1 - agnd, "dvcc2": x2 - agnd}
-    for name, port, start, end in CONVEYOR_STEPS:
-        print(f"follower {name} X, {port} step")
-        print(f"overshoot_pct = {overshoot_pct(t, across[name], start, end):.3f}")
-
-    # Overshoot of AGND on the VCM step
-    print("follower agnd, VCM step")
-    print(f"overshoot_pct = {overshoot_pct(t, agnd, VCM_AT, END):.3f}")
+    # X and Z currents of a step also move AGND, which is the conveyor's REF; AGND itself on
+    # the VCM step
+    traces = {"x1": x1 - agnd, "x2": x2 - agnd, "agnd": agnd}
+    ends = [at for *_, at in STEPS[1:]] + [None]
+    for (label, trace, _, start), end in zip(STEPS, ends):
+        print(f"follower {label}")
+        print(f"overshoot_pct = {overshoot_pct(t, traces[trace], start, end):.3f}")
 
 
 if __name__ == "__main__":
