@@ -226,8 +226,8 @@ make check
 the unit tests and layout/rules.py, and then runs `signoff run`, whole, on every
 configuration in signoff/ (gunbiq, dvcc, cfilt and rbank_f0). CI (.ci/run) installs what it uses, runs `make check`
 and `make blocks`, prints signoff/pending, and ends with the CPU time of the whole run (user
-and sys). On a fresh clone with an empty HOME it took 1157 s on this 8-core machine and
-131.6 CPU-minutes, of which the macro's rows took 1047 s and its planted faults 49 s, and it
+and sys). On a fresh clone with an empty HOME it took 1166 s on this 8-core machine and
+134.4 CPU-minutes, of which the macro's rows took 1050 s and its planted faults 53 s, and it
 gave the same row figures as the table above. Run the long targets (trim-sweep, trim-yield,
 datasheet, crossings) on their own, not beside `make check`.
 
